@@ -1,0 +1,60 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := chox_and4a
+CONFIG_3V3 := signoff/choxstack_3v3.toml
+
+LAYOUT_SOURCES := tech/slice.toml tech/lclayout_sky130_g5v0.py $(wildcard choxstack/layout/*.py choxstack/layout/*.tcl) choxstack/cdl.py
+STUDY_SOURCES := choxstack/spice.py $(wildcard choxstack/study/*.py) signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
+
+.PHONY: all library study 3v3 $(CELLS) views test pytest signoff pending clean
+.DELETE_ON_ERROR:
+
+all: library study
+
+# SET-UP
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# LAYOUT AND VIEWS
+build/gds/%.gds: cells/%.cdl $(LAYOUT_SOURCES) $(VENV)/.installed
+	$(PY) -m choxstack.layout.generate $*
+
+build/lef/%.lef: build/gds/%.gds cells/%.v choxstack/layout/lef.py $(VENV)/.installed
+	$(PY) -m choxstack.layout.lef $* --gds $< --out $@
+
+$(CELLS): %: build/gds/%.gds build/lef/%.lef
+
+library 3v3: $(CELLS)
+
+# Copies the rebuilt LEF over the committed one, for a commit after a layout change.
+views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
+	cp $^ lef/
+
+# STUDY
+build/study/mobility.txt: $(STUDY_SOURCES) $(VENV)/.installed
+	@mkdir -p $(dir $@)
+	$(PY) -m choxstack.study.mobility > $@.part
+	mv $@.part $@
+
+study: build/study/mobility.txt
+
+# TESTS AND SIGNOFF
+pytest: all
+	$(PY) -m pytest -q
+
+# The pending list is printed whatever the verdict.
+signoff: all
+	signoff run $(CONFIG_3V3); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== signoff/pending =="
+	@cat signoff/pending
+
+test: pytest signoff
+
+clean:
+	rm -rf build

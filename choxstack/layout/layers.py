@@ -1,0 +1,30 @@
+# GDS LAYERS OF THE KIT
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+LI1_LABEL = (67, 5)
+LI1_PIN = (67, 16)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
+HVI = (75, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+HVNTM = (125, 20)
+BOUNDARY = (235, 4)
+
+# ROUTING LAYERS BY LEF NAME
+METALS = {
+    "li1": (LI1, LI1_LABEL),
+    "met1": (MET1, MET1_LABEL),
+    "met2": (MET2, MET2_LABEL),
+}

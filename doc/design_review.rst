@@ -1,0 +1,100 @@
+Design review table
+===================
+
+This table follows the findings of the plan's design review (R1 to R12) and the cases of its second review (S1 and S2). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The sleep current at ff is mostly ngspice's default gmin of 1 pS across the reverse-biased junctions.
+     - high
+     - gmin = 1e-17 and abstol = 1e-16 in the [spice] options of signoff/choxstack_3v3.toml. The project's ngspice runner reads them from there, so the study and signoff simulate with the same options.
+     - The test that the sleep figure moves less than 5 % when gmin drops to 1e-18 is not built yet (it comes with the spec bench).
+   * - R2
+     - Internal energy goes negative on falling-output arcs when the load's C V^2 is subtracted on every arc.
+     - high
+     - The characteriser subtracts C V^2 only where the supply charges the load (output rising).
+     - Not built yet. The characteriser and its energy test are pending.
+   * - R3
+     - Rivals C and D cannot show what they exist to show.
+     - medium
+     - The late-input delay ranks body effect, and C gives each PMOS the width of its own stage's NMOS.
+     - Not built yet. Variants C and D and the late-input delay are pending.
+   * - R4
+     - The stack factor counted off devices with nothing across them.
+     - medium
+     - Count only off devices with more than VDD/2 across them, and print the NAND4 stack's own factor.
+     - Not built yet. The stack factor is pending.
+   * - R5
+     - The Penfield-Rubenstein estimate left out gate and overlap capacitance.
+     - medium
+     - Add gate and overlap capacitance and compare with the NAND4 fall when A rises last.
+     - Not built yet. The estimate is pending.
+   * - R6
+     - The per-vector rerun cannot see the all-ones fault, which moves only the sleep mark.
+     - high
+     - The check finds the sleep vector itself and fails on a mark on another vector or value.
+     - Not built yet. The rerun check and its fault are pending.
+   * - R7
+     - A stack cut planted in the CDL is drawn into the layout, so LVS sees no difference.
+     - high
+     - The fault is to be planted in the layout path only. choxstack/layout/lcnetlist.py writes lclayout's own netlist from the CDL, so a cut there reaches the layout and not the schematic that LVS reads.
+     - Not built yet. The stack node cut fault is pending.
+   * - R8
+     - The hvi fault does nothing when a generator goes through Magic, because Magic writes hvi back.
+     - high
+     - The Magic pass runs before the finishing step draws hvi, and write_final in choxstack/layout/finish.py writes build/gds/CELL.gds as the last step, so a fault there holds whichever generator ran.
+     - Not built yet. The hvi lost fault is pending.
+   * - R9
+     - A variant that does not route costs ten minutes of every CI run.
+     - high
+     - slice.toml names each cell's generator, and CI runs only that path and fails when it fails. The router's limit is a count, 24 for chox_and4a, twice the 12 iterations of its last route.
+     - tests/test_layout.py (generator entries and fallback reasons). Every CI run prints the iteration count and time of the lclayout run.
+   * - R10
+     - The study's separate ngspice processes blow their budget.
+     - high
+     - One deck holds 16 copies of the cell for the rerun, and one deck holds every distinct device.
+     - Not built yet. The leakage study is pending.
+   * - R11
+     - Characterisation with the tile did not fit the budget.
+     - high
+     - A 5 by 5 grid for slices and 3 by 3 for the tile, one transient per grid point and input.
+     - Not built yet. The characteriser is pending.
+   * - R12
+     - A template change reran the whole flow with room for one retry.
+     - medium
+     - The Makefile has a target per cell (make chox_and4a) and per configuration (make 3v3), and `signoff run --only drc,lvs,pex,lef` serves while drawing.
+     - The targets are used by `make test` in CI.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The template set no distance from the side edges, so two slices that each pass alone could break spacing or short when abutted.
+     - high
+     - slice.toml holds a side-edge keep-out of half the spacing rule for diffusion, taps, poly, li1, met1 and met2. Rails, nwell and hvi are exempt. The finishing step refuses a slice that breaks it.
+     - tests/test_layout.py places a shape on each layer just inside and just past the keep-out at both edges, and checks the built chox_and4a. A block that abuts every ordered pair of slices needs a second slice and is pending.
+   * - S2
+     - The tile's EN energy tables each count four switching slices and three extra loads.
+     - medium
+     - Each EN-to-Xi energy arc is to be taken with only slice i's A, B and C high and the other slices' inputs low.
+     - Not built yet. The rule stands in the tile's pending row.

@@ -1,0 +1,4 @@
+.SUBCKT tie_low LO VPWR VGND
+XMN LO VPWR VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+R1 LO VGND 1k
+.ENDS

@@ -1,0 +1,15 @@
+rc step with a device whose model is missing
+V1 a 0 PULSE(0 1 1n 1p 1p 20n 40n)
+R1 a b 1k
+C1 b 0 1p
+M1 b a 0 0 nokit_nmos w=1u l=1u
+
+.control
+tran 1p 6n
+meas tran delay trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1
+echo "@@ figures begin"
+echo "delay = $&delay"
+echo "@@ figures end"
+quit
+.endc
+.end

@@ -1,0 +1,70 @@
+# choxstack
+
+choxstack is a study of rival layouts for one function, a 4-input AND (X = A & B & C & D), for SKY130. Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5 (L >= 0.5 um, W >= 0.42 um), because the gates serve 3.3 V and 5 V control logic that must leak as little as possible while its domain sleeps. Each variant is a pitch-matched slice with its own rails and taps and no row template. LibreCell's lclayout lays out each slice from our own technology file, a KLayout Python step finishes it, and the variants are compared after Magic extraction.
+
+The first slice is chox_and4a, a NAND4 followed by an inverter with the late input D nearest the NAND4 output.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine:
+
+    make          # builds the library (3.3 V configuration) and the study figures
+    make test     # runs the tests, then signoff on what make built
+
+`make` creates the project's virtual environment in .venv and installs the package with its pins. `.ci/run` does the same from a clean clone and also installs the system packages that it needs.
+
+The build needs these tools on PATH, which the machine provides:
+
+| tool | use |
+| --- | --- |
+| signoff | the project's sign-off command; it judges DRC, LVS, extraction, LEF, Liberty, arcs and the specification rows |
+| magic | the kit's implant, npc and hvntm layers in the finishing step, and signoff's extraction |
+| netgen | signoff's LVS |
+| ngspice | the sizing study, characterisation and benches |
+
+The kit is read from $PDK_ROOT/sky130A (default /opt/pdk).
+
+Python packages are pinned in pyproject.toml. klayout is held below 0.30 because lclayout 0.0.18 fails on 0.30 while filling notches. signoff uses its own KLayout and is not affected. No package stands in for one that the plan names.
+
+## Sign-off
+
+`signoff run signoff/choxstack_3v3.toml` judges the library and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make test` prints after every run. Each row there gives the plain reason why a check, cell, figure or fault of the specification is not met or not built yet. No release is cut while the list holds a row.
+
+The locked limits files (signoff/choxstack_3v3.limits.toml and signoff/choxstack_5v0.limits.toml) are copies of the specification and are never edited here.
+
+## Layout flow
+
+For each cell, `make CELL` runs these steps:
+
+1. choxstack/layout/lcnetlist.py writes build/lclayout/CELL.sp from cells/CELL.cdl, with nmos and pmos models and wide devices split into fingers.
+2. lclayout places and routes it with tech/lclayout_sky130_g5v0.py, which reads tech/slice.toml. PYTHONHASHSEED and the router's iteration limit come from slice.toml.
+3. choxstack/layout/finish.py pads the slice to its pitch, draws nwell, hvi and the two taps, passes the layout once through Magic with the kit's technology for nsdm, psdm, npc and hvntm, drops met2 pins with via1 on the pin tracks, labels the ports and writes build/gds/CELL.gds last.
+4. choxstack/layout/lef.py writes build/lef/CELL.lef from the finished GDS. `make views` copies it to lef/ for a commit, and signoff checks that the two are equal.
+
+slice.toml names the generator of each cell. A cell that lclayout cannot place or route is drawn by a generator of our own, and slice.toml gives the reason. doc/layout_notes.md records each lclayout run.
+
+## Make targets
+
+| target | builds |
+| --- | --- |
+| all (default) | library and study |
+| chox_and4a | build/gds/chox_and4a.gds and build/lef/chox_and4a.lef |
+| library, 3v3 | every cell of the 3.3 V configuration |
+| study | build/study/mobility.txt, the mobility ratio and the sizing of chox_and4a |
+| views | copies the rebuilt LEF to lef/ |
+| test | pytest, then signoff |
+| signoff | `signoff run signoff/choxstack_3v3.toml` and the pending list |
+
+## Repository
+
+| path | holds |
+| --- | --- |
+| tech/ | slice.toml and the lclayout technology file |
+| cells/ | CDL and Verilog of every cell |
+| choxstack/ | layout flow, LEF writer, ngspice runner and the study |
+| lef/ | committed LEF, generated from the finished GDS |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | design review table and layout notes |
+| tests/ | tests, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (planted bugs) |
+
+GDS, extracted netlists, waveforms and logs stay in build/ and are never committed.
