@@ -3,14 +3,16 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := chox_and4a
 CONFIG_3V3 := signoff/choxstack_3v3.toml
+CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
 
 LAYOUT_SOURCES := tech/slice.toml tech/lclayout_sky130_g5v0.py $(wildcard choxstack/layout/*.py choxstack/layout/*.tcl) choxstack/cdl.py
 STUDY_SOURCES := choxstack/spice.py $(wildcard choxstack/study/*.py) signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
 
-.PHONY: all library study 3v3 $(CELLS) views test pytest signoff pending clean
+.PHONY: all library study 3v3 abutment $(CELLS) views test pytest signoff pending clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
-all: library study
+all: library abutment study
 
 # SET-UP
 $(VENV)/.installed: pyproject.toml
@@ -30,6 +32,15 @@ $(CELLS): %: build/gds/%.gds build/lef/%.lef
 
 library 3v3: $(CELLS)
 
+# The test block abuts every ordered pair of slices.
+build/gds/chox_pairs.gds: $(foreach cell,$(CELLS),build/gds/$(cell).gds cells/$(cell).cdl cells/$(cell).v) choxstack/layout/abutment.py
+	$(PY) -m choxstack.layout.abutment $(CELLS)
+
+build/lef/chox_pairs.lef: build/gds/chox_pairs.gds choxstack/layout/lef.py
+	$(PY) -m choxstack.layout.lef chox_pairs --gds $< --verilog build/abutment/chox_pairs.v --out $@
+
+abutment: build/lef/chox_pairs.lef
+
 # Copies the rebuilt LEF over the committed one, for a commit after a layout change.
 views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
 	cp $^ lef/
@@ -46,9 +57,12 @@ study: build/study/mobility.txt
 pytest: all
 	$(PY) -m pytest -q
 
-# The pending list is printed whatever the verdict.
+# Both configurations run and the pending list is printed whatever the verdicts.
 signoff: all
-	signoff run $(CONFIG_3V3); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; \
+	signoff run $(CONFIG_3V3) || status=1; \
+	signoff run $(CONFIG_ABUTMENT) || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "== signoff/pending =="

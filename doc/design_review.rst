@@ -91,8 +91,8 @@ Cases of the second review
    * - S1
      - The template set no distance from the side edges, so two slices that each pass alone could break spacing or short when abutted.
      - high
-     - slice.toml holds a side-edge keep-out of half the spacing rule for diffusion, taps, poly, li1, met1 and met2. Rails, nwell and hvi are exempt. The finishing step refuses a slice that breaks it.
-     - tests/test_layout.py places a shape on each layer just inside and just past the keep-out at both edges, and checks the built chox_and4a. A block that abuts every ordered pair of slices needs a second slice and is pending.
+     - slice.toml holds a side-edge keep-out of half the spacing rule for diffusion, taps, poly, li1, met1, met2, nsdm, psdm, npc and hvntm, and the finishing step refuses a slice that breaks it. Rails, nwell and hvi run to the edges. The first abutted block showed hvntm.2 failing across the junction (Magic grows hvntm 0.185 um past the outer NMOS diffusion, 0.17 um from the edge), so hvntm now runs edge to edge over a band that slice.toml fixes for every slice.
+     - tests/test_layout.py places a shape on each layer just inside and just past the keep-out at both edges. choxstack/layout/abutment.py builds chox_pairs, in which every ordered pair of slices meets once, and `signoff run signoff/choxstack_abutment.toml` judges its drc, lvs, lef and logic in every CI run (tests/test_abutment.py covers the pair order).
    * - S2
      - The tile's EN energy tables each count four switching slices and three extra loads.
      - medium

@@ -1,0 +1,172 @@
+import argparse
+import pathlib
+import sys
+
+import klayout.db as db
+
+from choxstack.cdl import CdlError, read_cdl
+from choxstack.layout.layers import BOUNDARY, MET1_LABEL, MET2_LABEL
+from choxstack.layout.lef import LefError, read_ports
+from choxstack.layout.template import ROOT
+
+BLOCK = "chox_pairs"
+RAILS = ("VPWR", "VGND")
+
+
+class AbutmentError(Exception):
+    pass
+
+
+def pair_sequence(cells):
+    # An Euler circuit of the complete digraph with loops, so consecutive slices
+    # give every ordered pair exactly once.
+    if not cells:
+        raise AbutmentError("no slice to abut")
+    unused = {cell: list(reversed(cells)) for cell in cells}
+    stack, circuit = [cells[0]], []
+    while stack:
+        current = stack[-1]
+        if unused[current]:
+            stack.append(unused[current].pop())
+        else:
+            circuit.append(stack.pop())
+    return circuit[::-1]
+
+
+def _boundary(layout, cell, path):
+    boxes = list(db.Region(cell.shapes(layout.layer(*BOUNDARY))).each())
+    if len(boxes) != 1 or not boxes[0].is_box():
+        raise AbutmentError(f"{path}: needs exactly one rectangular boundary")
+    return boxes[0].bbox()
+
+
+def _labels(layout, cell, spec):
+    return [
+        (shape.text.string, shape.text.trans)
+        for shape in cell.shapes(layout.layer(*spec)).each()
+        if shape.is_text()
+    ]
+
+
+def build_layout(sequence, gds_folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(BLOCK)
+    instances = []
+    x = 0
+    height = None
+    for index, name in enumerate(sequence):
+        path = pathlib.Path(gds_folder) / f"{name}.gds"
+        if not path.is_file():
+            raise AbutmentError(f"{path}: missing")
+        source = db.Layout()
+        source.read(str(path))
+        cell = source.cell(name)
+        if cell is None:
+            raise AbutmentError(f"{path}: no cell {name}")
+        box = _boundary(source, cell, path)
+        if height is None:
+            height = box.height()
+        elif box.height() != height:
+            raise AbutmentError(f"{path}: height {box.height()} differs from the first slice's {height}")
+
+        target = layout.create_cell(f"{name}_{index}")
+        target.copy_tree(cell)
+        shift = db.Trans(x, 0)
+        top.insert(db.CellInstArray(target.cell_index(), shift))
+        pins = []
+        for pin, trans in sorted(_labels(source, cell, MET2_LABEL), key=lambda label: label[0]):
+            top.shapes(layout.layer(*MET2_LABEL)).insert(db.Text(f"{pin}{index}", shift * trans))
+            pins.append(pin)
+        instances.append((name, pins))
+        if index == 0:
+            for rail, trans in _labels(source, cell, MET1_LABEL):
+                top.shapes(layout.layer(*MET1_LABEL)).insert(db.Text(rail, trans))
+        x += box.width()
+
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index():
+            cell.shapes(layout.layer(*BOUNDARY)).clear()
+            cell.shapes(layout.layer(*MET1_LABEL)).clear()
+            cell.shapes(layout.layer(*MET2_LABEL)).clear()
+    top.flatten(True)
+    top.shapes(layout.layer(*BOUNDARY)).insert(db.Box(0, 0, x, height))
+    return layout, instances
+
+
+def ports_of(instances):
+    return [f"{pin}{index}" for index, (_, pins) in enumerate(instances) for pin in pins] + list(RAILS)
+
+
+def schematic(instances, cdl_folder):
+    lines = [f".SUBCKT {BLOCK} {' '.join(ports_of(instances))}"]
+    definitions = {}
+    for index, (name, _) in enumerate(instances):
+        path = pathlib.Path(cdl_folder) / f"{name}.cdl"
+        try:
+            subcircuit = read_cdl(path)[name]
+        except CdlError as error:
+            raise AbutmentError(str(error)) from None
+        definitions[name] = path.read_text().strip()
+        nets = [port if port in RAILS else f"{port}{index}" for port in subcircuit.ports]
+        lines.append(f"X{index} {' '.join(nets)} {name}")
+    lines.append(f".ENDS {BLOCK}")
+    return "\n".join(list(definitions.values()) + lines) + "\n"
+
+
+def verilog(instances, verilog_folder):
+    modules = {}
+    declarations = []
+    bodies = []
+    for index, (name, pins) in enumerate(instances):
+        path = pathlib.Path(verilog_folder) / f"{name}.v"
+        try:
+            directions = read_ports(path, name)
+        except LefError as error:
+            raise AbutmentError(str(error)) from None
+        modules[name] = path.read_text().strip()
+        for pin in pins:
+            if pin not in directions:
+                raise AbutmentError(f"{path}: {name} has no port {pin}")
+            declarations.append(f"    {directions[pin].lower()} {pin}{index}")
+        connections = ", ".join(f".{pin}({pin}{index})" for pin in pins)
+        bodies.append(f"    {name} slice{index} ({connections});")
+    top = [
+        f"module {BLOCK} (",
+        ",\n".join(declarations),
+        "`ifdef USE_POWER_PINS",
+        "  , inout VPWR",
+        "  , inout VGND",
+        "`endif",
+        ");",
+        *bodies,
+        "endmodule",
+    ]
+    return "\n\n".join(list(modules.values()) + ["\n".join(top)]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Abut every ordered pair of slices into one test block")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default=str(ROOT / "build" / "abutment"))
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    try:
+        sequence = pair_sequence(args.cells)
+        layout, instances = build_layout(sequence, ROOT / "build" / "gds")
+        cdl = schematic(instances, ROOT / "cells")
+        model = verilog(instances, ROOT / "cells")
+    except AbutmentError as error:
+        print(f"abutment: {error}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    gds = ROOT / "build" / "gds" / f"{BLOCK}.gds"
+    layout.write(str(gds))
+    (out / f"{BLOCK}.cdl").write_text(cdl)
+    (out / f"{BLOCK}.v").write_text(model)
+    print(f"abutment: {' '.join(sequence)} into {gds}, ports {' '.join(ports_of(instances))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

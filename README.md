@@ -28,7 +28,7 @@ Python packages are pinned in pyproject.toml. klayout is held below 0.30 because
 
 ## Sign-off
 
-`signoff run signoff/choxstack_3v3.toml` judges the library and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make test` prints after every run. Each row there gives the plain reason why a check, cell, figure or fault of the specification is not met or not built yet. No release is cut while the list holds a row.
+`signoff run signoff/choxstack_3v3.toml` judges the library and ends with one verdict line. `signoff run signoff/choxstack_abutment.toml` judges chox_pairs, a test block in which every ordered pair of slices abuts once, for DRC, LVS, LEF and logic. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make test` prints after every run. Each row there gives the plain reason why a check, cell, figure or fault of the specification is not met or not built yet. No release is cut while the list holds a row.
 
 The locked limits files (signoff/choxstack_3v3.limits.toml and signoff/choxstack_5v0.limits.toml) are copies of the specification and are never edited here.
 
@@ -47,13 +47,14 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 
 | target | builds |
 | --- | --- |
-| all (default) | library and study |
+| all (default) | library, abutment block and study |
 | chox_and4a | build/gds/chox_and4a.gds and build/lef/chox_and4a.lef |
 | library, 3v3 | every cell of the 3.3 V configuration |
 | study | build/study/mobility.txt, the mobility ratio and the sizing of chox_and4a |
+| abutment | build/gds/chox_pairs.gds, every ordered pair of slices side by side |
 | views | copies the rebuilt LEF to lef/ |
 | test | pytest, then signoff |
-| signoff | `signoff run signoff/choxstack_3v3.toml` and the pending list |
+| signoff | `signoff run` on both configurations, then the pending list |
 
 ## Repository
 

@@ -36,4 +36,8 @@ Two settings of the technology file decided whether the cell routed correctly:
 
 The finishing step takes the lclayout GDS through one Magic pass, so nsdm, psdm, npc and hvntm are drawn by the kit's own rules. It checks that Magic left diffusion, taps, poly, li1 and met1 unchanged before it takes the implant layers back. lclayout's own taps are switched off in the technology file. The substrate tap and the well tap are drawn under the rails at the places that slice.toml gives.
 
-The side-edge keep-out of slice.toml (half of each layer's spacing rule for diffusion, taps, poly, li1, met1 and met2) is checked on every finished slice, so any two slices can abut. Rails, nwell and hvi run to the edges, and hvi runs 0.35 um past them so that abutted slices form one hvi region.
+The side-edge keep-out of slice.toml (half of each layer's spacing rule for diffusion, taps, poly, li1, met1, met2, nsdm, psdm, npc and hvntm) is checked on every finished slice, so any two slices can abut. Rails, nwell and hvi run to the edges, and hvi runs 0.35 um past them so that abutted slices form one hvi region.
+
+Magic grows hvntm 0.185 um around the 5 V NMOS diffusion, which brings it within 0.17 um of the side edges of chox_and4a. Two abutted copies then broke hvntm.2 (0.7 um) across the junction. hvntm therefore also runs edge to edge, over the band that slice.toml gives below the nwell, and the keep-out holds hvntm outside that band.
+
+signoff measures chox_and4a.area_um2 over everything drawn, so the hvi margin counts: 6.7 um by 5.6 um gives 37.52 um2 against the goal of 40 um2, where the boundary alone is 33.6 um2.
