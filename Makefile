@@ -36,10 +36,10 @@ library 3v3: $(CELLS)
 build/gds/chox_pairs.gds: $(foreach cell,$(CELLS),build/gds/$(cell).gds cells/$(cell).cdl cells/$(cell).v) choxstack/layout/abutment.py
 	$(PY) -m choxstack.layout.abutment $(CELLS)
 
-build/lef/chox_pairs.lef: build/gds/chox_pairs.gds choxstack/layout/lef.py
+build/abutment/chox_pairs.lef: build/gds/chox_pairs.gds choxstack/layout/lef.py
 	$(PY) -m choxstack.layout.lef chox_pairs --gds $< --verilog build/abutment/chox_pairs.v --out $@
 
-abutment: build/lef/chox_pairs.lef
+abutment: build/abutment/chox_pairs.lef
 
 # Copies the rebuilt LEF over the committed one, for a commit after a layout change.
 views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
