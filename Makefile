@@ -8,7 +8,7 @@ CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
 LAYOUT_SOURCES := tech/slice.toml tech/lclayout_sky130_g5v0.py $(wildcard choxstack/layout/*.py choxstack/layout/*.tcl) choxstack/cdl.py
 STUDY_SOURCES := choxstack/spice.py $(wildcard choxstack/study/*.py) signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
 
-.PHONY: all library study 3v3 abutment $(CELLS) views test pytest signoff pending clean
+.PHONY: all library study 3v3 abutment $(CELLS) views test pytest rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -57,6 +57,10 @@ study: build/study/mobility.txt
 pytest: all
 	$(PY) -m pytest -q
 
+# Own deck for the thick-oxide and implant rules that signoff's drc does not judge.
+rules: all
+	$(PY) -m choxstack.rules
+
 # Both configurations run and the pending list is printed whatever the verdicts.
 signoff: all
 	status=0; \
@@ -68,7 +72,7 @@ pending:
 	@echo "== signoff/pending =="
 	@cat signoff/pending
 
-test: pytest signoff
+test: pytest rules signoff
 
 clean:
 	rm -rf build

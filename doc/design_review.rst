@@ -48,13 +48,13 @@ Findings of the design review
    * - R7
      - A stack cut planted in the CDL is drawn into the layout, so LVS sees no difference.
      - high
-     - The fault is to be planted in the layout path only. choxstack/layout/lcnetlist.py writes lclayout's own netlist from the CDL, so a cut there reaches the layout and not the schematic that LVS reads.
-     - Not built yet. The stack node cut fault is pending.
+     - The fault is planted in the layout path only. tests/faults/stack_node_cut.patch makes the finishing step cut the NMOS diffusion between the B and C gates, and cells/chox_and4a.cdl is never touched.
+     - The [[fault]] stack_node_cut of signoff/choxstack_3v3.toml. signoff's faults check lists it as caught by lvs (two unmatched source/drain nets) in every CI run.
    * - R8
      - The hvi fault does nothing when a generator goes through Magic, because Magic writes hvi back.
      - high
-     - The Magic pass runs before the finishing step draws hvi, and write_final in choxstack/layout/finish.py writes build/gds/CELL.gds as the last step, so a fault there holds whichever generator ran.
-     - Not built yet. The hvi lost fault is pending.
+     - The Magic pass runs before the finishing step draws hvi, and write_final in choxstack/layout/finish.py writes build/gds/CELL.gds as the last step. tests/faults/hvi_lost.patch deletes 75/20 there, so the damage holds whichever generator ran.
+     - The [[fault]] hvi_lost of signoff/choxstack_3v3.toml. signoff's faults check lists it as caught by lvs (the devices extract as nfet_01v8 and pfet_01v8) in every CI run. drc passes on the damaged file, as the plan's probe found.
    * - R9
      - A variant that does not route costs ten minutes of every CI run.
      - high

@@ -30,6 +30,8 @@ Python packages are pinned in pyproject.toml. klayout is held below 0.30 because
 
 `signoff run signoff/choxstack_3v3.toml` judges the library and ends with one verdict line. `signoff run signoff/choxstack_abutment.toml` judges chox_pairs, a test block in which every ordered pair of slices abuts once, for DRC, LVS, LEF and logic. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make test` prints after every run. Each row there gives the plain reason why a check, cell, figure or fault of the specification is not met or not built yet. No release is cut while the list holds a row.
 
+signoff's drc does not judge the implant, npc, hvntm and hvi enclosure rules of thick-oxide layouts. rules/hv_extra.drc, our own KLayout deck, checks them on every finished GDS in build/gds (`make rules`, part of `make test`), and signoff/pending carries a row that says so.
+
 The locked limits files (signoff/choxstack_3v3.limits.toml and signoff/choxstack_5v0.limits.toml) are copies of the specification and are never edited here.
 
 ## Layout flow
@@ -53,7 +55,8 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | study | build/study/mobility.txt, the mobility ratio and the sizing of chox_and4a |
 | abutment | build/gds/chox_pairs.gds, every ordered pair of slices side by side |
 | views | copies the rebuilt LEF to lef/ |
-| test | pytest, then signoff |
+| rules | the own thick-oxide rule deck on every build/gds file |
+| test | pytest, the own rule deck, then signoff |
 | signoff | `signoff run` on both configurations, then the pending list |
 
 ## Repository
@@ -61,6 +64,7 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | path | holds |
 | --- | --- |
 | tech/ | slice.toml and the lclayout technology file |
+| rules/ | own KLayout deck for the thick-oxide and implant rules |
 | cells/ | CDL and Verilog of every cell |
 | choxstack/ | layout flow, LEF writer, ngspice runner and the study |
 | lef/ | committed LEF, generated from the finished GDS |

@@ -40,4 +40,6 @@ The side-edge keep-out of slice.toml (half of each layer's spacing rule for diff
 
 Magic grows hvntm 0.185 um around the 5 V NMOS diffusion, which brings it within 0.17 um of the side edges of chox_and4a. Two abutted copies then broke hvntm.2 (0.7 um) across the junction. hvntm therefore also runs edge to edge, over the band that slice.toml gives below the nwell, and the keep-out holds hvntm outside that band.
 
+The own rule deck (rules/hv_extra.drc) found the substrate tap 0.155 um from the lower hvi edge, short of difftap.22 (0.185 um), which signoff's drc does not judge. The tap now sits 0.03 um above the rail centre.
+
 signoff measures chox_and4a.area_um2 over everything drawn, so the hvi margin counts: 6.7 um by 5.6 um gives 37.52 um2 against the goal of 40 um2, where the boundary alone is 33.6 um2.
