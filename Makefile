@@ -6,9 +6,10 @@ CONFIG_3V3 := signoff/choxstack_3v3.toml
 CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
 
 LAYOUT_SOURCES := tech/slice.toml tech/lclayout_sky130_g5v0.py $(wildcard choxstack/layout/*.py choxstack/layout/*.tcl) choxstack/cdl.py
+LIBS_3V3 := $(addprefix build/lib/,chox_tt_025C_3v30.lib chox_ss_125C_3v00.lib chox_ff_000C_3v60.lib)
 STUDY_SOURCES := choxstack/spice.py $(wildcard choxstack/study/*.py) signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
 
-.PHONY: all library study 3v3 abutment $(CELLS) views test pytest rules signoff pending clean
+.PHONY: all library study 3v3 abutment characterise bench-characterise specify $(CELLS) views test pytest rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -30,7 +31,23 @@ build/lef/%.lef: build/gds/%.gds cells/%.v choxstack/layout/lef.py $(VENV)/.inst
 
 $(CELLS): %: build/gds/%.gds build/lef/%.lef
 
-library 3v3: $(CELLS)
+library 3v3: $(CELLS) characterise
+
+# EXTRACTION AND CHARACTERISATION
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract $(CONFIG_3V3) $*
+
+$(LIBS_3V3) &: $(foreach cell,$(CELLS),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
+	$(PY) -m choxstack.characterise
+
+characterise: $(LIBS_3V3)
+
+bench-characterise: $(foreach cell,$(CELLS),build/extracted/$(cell).spice) $(VENV)/.installed
+	$(PY) -m choxstack.characterise --bench
+
+# Rewrites the generated specify block of each cell's Verilog from the committed tt Liberty.
+specify: $(VENV)/.installed
+	$(foreach cell,$(CELLS),$(PY) -m choxstack.specify $(cell);)
 
 # The test block abuts every ordered pair of slices.
 build/gds/chox_pairs.gds: $(foreach cell,$(CELLS),build/gds/$(cell).gds cells/$(cell).cdl cells/$(cell).v) choxstack/layout/abutment.py
@@ -41,9 +58,10 @@ build/abutment/chox_pairs.lef: build/gds/chox_pairs.gds choxstack/layout/lef.py
 
 abutment: build/abutment/chox_pairs.lef
 
-# Copies the rebuilt LEF over the committed one, for a commit after a layout change.
-views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
-	cp $^ lef/
+# Copies the rebuilt LEF and Liberty over the committed ones, for a commit after a change.
+views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) $(LIBS_3V3)
+	cp $(filter build/lef/%,$^) lef/
+	cp $(filter build/lib/%,$^) lib/
 
 # STUDY
 build/study/mobility.txt: $(STUDY_SOURCES) $(VENV)/.installed

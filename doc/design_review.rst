@@ -19,12 +19,12 @@ Findings of the design review
      - The sleep current at ff is mostly ngspice's default gmin of 1 pS across the reverse-biased junctions.
      - high
      - gmin = 1e-17 and abstol = 1e-16 in the [spice] options of signoff/choxstack_3v3.toml. The project's ngspice runner reads them from there, so the study and signoff simulate with the same options.
-     - The test that the sleep figure moves less than 5 % when gmin drops to 1e-18 is not built yet (it comes with the spec bench).
+     - tests/test_bench.py runs benches/and4a.sp at ff on the extracted netlist with gmin = 1e-17 and 1e-18 and holds the sleep figure within 5 % (0.0914 pA and 0.0917 pA when it was written).
    * - R2
      - Internal energy goes negative on falling-output arcs when the load's C V^2 is subtracted on every arc.
      - high
-     - The characteriser subtracts C V^2 only where the supply charges the load (output rising).
-     - Not built yet. The characteriser and its energy test are pending.
+     - choxstack/characterise.py subtracts C V^2 only where the supply charges the load (output rising) and stops on an energy that is not positive.
+     - tests/test_characterise.py holds every falling-output energy positive and compares energy with a separate deck. Its case that the falling energy stays below the rising arc's supply energy fails for input A (157.2 against 154.3 fJ at tt, 0.3 ns and 10 fF), because A falling recharges the three stack nodes above it as well as the NAND4 output, and stays in as a listed miss. signoff's arcs check re-simulates the energies within its bound.
    * - R3
      - Rivals C and D cannot show what they exist to show.
      - medium
@@ -68,8 +68,8 @@ Findings of the design review
    * - R11
      - Characterisation with the tile did not fit the budget.
      - high
-     - A 5 by 5 grid for slices and 3 by 3 for the tile, one transient per grid point and input.
-     - Not built yet. The characteriser is pending.
+     - A 5 by 5 grid for slices and 3 by 3 for the tile, one transient per grid point and input, one ngspice process per cell and corner.
+     - `make bench-characterise` prints the run's wall time, processes and transients. chox_and4a at three corners took 147 s on 2 workers and 76 s on 3 when it was written (3 processes, 300 transients). The tile is not built yet.
    * - R12
      - A template change reran the whole flow with room for one retry.
      - medium

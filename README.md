@@ -43,6 +43,12 @@ For each cell, `make CELL` runs these steps:
 3. choxstack/layout/finish.py pads the slice to its pitch, draws nwell, hvi and the two taps, passes the layout once through Magic with the kit's technology for nsdm, psdm, npc and hvntm, drops met2 pins with via1 on the pin tracks, labels the ports and writes build/gds/CELL.gds last.
 4. choxstack/layout/lef.py writes build/lef/CELL.lef from the finished GDS. `make views` copies it to lef/ for a commit, and signoff checks that the two are equal.
 
+## Characterisation
+
+`signoff extract` writes build/extracted/CELL.spice, the netlist with parasitics that signoff itself simulates. choxstack/characterise.py runs one ngspice process per cell and corner on it and writes build/lib/chox_CORNER.lib for the tt, ss and ff corners of the 3.3 V specification. The grid is 5 input transitions by 5 loads, with one transient per grid point and input carrying both output edges. `make views` copies the Liberty to lib/, and signoff compares the two. The specify block of cells/CELL.v is generated from the committed tt Liberty at 0.3 ns and 10 fF by `make specify`.
+
+benches/and4a.sp is the bench behind the specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners.
+
 slice.toml names the generator of each cell. A cell that lclayout cannot place or route is drawn by a generator of our own, and slice.toml gives the reason. doc/layout_notes.md records each lclayout run.
 
 ## Make targets
@@ -51,10 +57,13 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | --- | --- |
 | all (default) | library, abutment block and study |
 | chox_and4a | build/gds/chox_and4a.gds and build/lef/chox_and4a.lef |
-| library, 3v3 | every cell of the 3.3 V configuration |
+| library, 3v3 | every cell of the 3.3 V configuration, with its Liberty |
+| characterise | build/lib/*.lib from the extracted netlists |
+| bench-characterise | times the characterisation and counts its ngspice processes and transients |
+| specify | rewrites the generated specify block of each cell's Verilog |
 | study | build/study/mobility.txt, the mobility ratio and the sizing of chox_and4a |
 | abutment | build/gds/chox_pairs.gds, every ordered pair of slices side by side |
-| views | copies the rebuilt LEF to lef/ |
+| views | copies the rebuilt LEF and Liberty to lef/ and lib/ |
 | rules | the own thick-oxide rule deck on every build/gds file |
 | test | pytest, the own rule deck, then signoff |
 | signoff | `signoff run` on both configurations, then the pending list |
@@ -66,8 +75,9 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | tech/ | slice.toml and the lclayout technology file |
 | rules/ | own KLayout deck for the thick-oxide and implant rules |
 | cells/ | CDL and Verilog of every cell |
-| choxstack/ | layout flow, LEF writer, ngspice runner and the study |
-| lef/ | committed LEF, generated from the finished GDS |
+| choxstack/ | layout flow, LEF writer, ngspice runner, characteriser and the study |
+| lef/, lib/ | committed LEF and Liberty, generated from the finished GDS and the extracted netlist |
+| benches/ | ngspice decks for the specification rows |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review table and layout notes |
 | tests/ | tests, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (planted bugs) |
