@@ -7,9 +7,11 @@ CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
 
 LAYOUT_SOURCES := tech/slice.toml tech/lclayout_sky130_g5v0.py $(wildcard choxstack/layout/*.py choxstack/layout/*.tcl) choxstack/cdl.py
 LIBS_3V3 := $(addprefix build/lib/,chox_tt_025C_3v30.lib chox_ss_125C_3v00.lib chox_ff_000C_3v60.lib)
-STUDY_SOURCES := choxstack/spice.py $(wildcard choxstack/study/*.py) signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
+STUDY_SOURCES := choxstack/spice.py choxstack/study/mobility.py signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
+LEAKAGE_TABLES := build/study/leakage_tt.txt build/study/leakage_ff.txt
+STACK_REPORTS := build/study/stack_tt.txt build/study/stack_ff.txt
 
-.PHONY: all library study 3v3 abutment characterise bench-characterise specify $(CELLS) views test pytest rules signoff pending clean
+.PHONY: all library study 3v3 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) views test pytest rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -69,7 +71,24 @@ build/study/mobility.txt: $(STUDY_SOURCES) $(VENV)/.installed
 	$(PY) -m choxstack.study.mobility > $@.part
 	mv $@.part $@
 
-study: build/study/mobility.txt
+$(LEAKAGE_TABLES) &: build/extracted/chox_and4a.spice choxstack/study/leakage.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
+	$(PY) -m choxstack.study.leakage
+
+$(STACK_REPORTS) &: $(LEAKAGE_TABLES) choxstack/study/stack.py
+	$(PY) -m choxstack.study.stack
+
+build/study/penfield_tt.txt: build/extracted/chox_and4a.spice build/gds/chox_and4a.gds cells/chox_and4a.cdl choxstack/study/penfield.py choxstack/study/rc_extract.tcl choxstack/study/mobility.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
+	$(PY) -m choxstack.study.penfield
+
+# Reruns each vector in a copy of its own and checks the table and its sleep mark.
+check-leakage: $(LEAKAGE_TABLES)
+	$(PY) -m choxstack.study.leakage --check
+
+study: build/study/mobility.txt $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt
+
+# Rewrites the generated tables of each datasheet; run it on a committed tree, so the commit it names holds the sources.
+datasheet: library study
+	$(foreach cell,$(CELLS),$(PY) -m choxstack.datasheet $(cell);)
 
 # TESTS AND SIGNOFF
 pytest: all

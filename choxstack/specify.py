@@ -41,7 +41,7 @@ def _index(path, values, wanted, what):
     raise SpecifyError(f"{path}: no {what} of {wanted:g} in the table index {list(values)}")
 
 
-def read_delays(path, cell_name):
+def read_delays(path, cell_name, tables=("cell_rise", "cell_fall")):
     path = pathlib.Path(path)
     try:
         library = parse_liberty(path.read_text())
@@ -77,7 +77,7 @@ def read_delays(path, cell_name):
         for timing in pin.get_groups("timing"):
             related = _unquote(timing["related_pin"])
             edges = []
-            for table in ("cell_rise", "cell_fall"):
+            for table in tables:
                 groups = timing.get_groups(table)
                 if len(groups) != 1:
                     raise SpecifyError(f"{path}: {related} to {_unquote(pin.args[0])} has no single {table}")

@@ -33,18 +33,18 @@ Findings of the design review
    * - R4
      - The stack factor counted off devices with nothing across them.
      - medium
-     - Count only off devices with more than VDD/2 across them, and print the NAND4 stack's own factor.
-     - Not built yet. The stack factor is pending.
+     - choxstack/study/stack.py counts only devices that are off (gate drive below VDD/2) with more than VDD/2 across them in the table session's operating point, and prints the NAND4 stack's own factor beside the cell figure.
+     - tests/test_stack.py recomputes the factor at one vector from the printed single-device currents and checks which devices count on a hand-made operating point. At 1110 the counted devices are the D NMOS and the inverter PMOS, and the factor is 1.00 at tt and ff.
    * - R5
      - The Penfield-Rubenstein estimate left out gate and overlap capacitance.
      - medium
-     - Add gate and overlap capacitance and compare with the NAND4 fall when A rises last.
-     - Not built yet. The estimate is pending.
+     - choxstack/study/penfield.py adds the inverter's gate capacitance and the overlap of every device on each node, all measured in ngspice, to the extracted wiring and junction capacitance, and compares with the NAND4 fall when A rises last.
+     - tests/test_penfield.py (a three-node ladder against a hand sum in both node orders, R_eq and junction capacitance against second calculations). At tt the estimate was 255.8 ps against a simulated 162.4 ps (1.58 times high) when it was written, and every CI run prints both.
    * - R6
      - The per-vector rerun cannot see the all-ones fault, which moves only the sleep mark.
      - high
-     - The check finds the sleep vector itself and fails on a mark on another vector or value.
-     - Not built yet. The rerun check and its fault are pending.
+     - `make check-leakage` (choxstack/study/leakage.py --check) finds the sleep copy itself, by its inputs read back low, and fails on a sleep mark on another vector or value.
+     - tests/test_leakage.py (a mark on another row, rows off by just over 1 % and 0.01 pA, a missing row) and the [[fault]] leakage_reads_all_ones, which signoff's faults check lists as caught in every CI run.
    * - R7
      - A stack cut planted in the CDL is drawn into the layout, so LVS sees no difference.
      - high
@@ -64,7 +64,7 @@ Findings of the design review
      - The study's separate ngspice processes blow their budget.
      - high
      - One deck holds 16 copies of the cell for the rerun, and one deck holds every distinct device.
-     - Not built yet. The leakage study is pending.
+     - The table, the rerun and the single devices take one ngspice process per corner each, 8 to 9 s apiece on the build machine when they were written.
    * - R11
      - Characterisation with the tile did not fit the budget.
      - high

@@ -47,6 +47,10 @@ For each cell, `make CELL` runs these steps:
 
 `signoff extract` writes build/extracted/CELL.spice, the netlist with parasitics that signoff itself simulates. choxstack/characterise.py runs one ngspice process per cell and corner on it and writes build/lib/chox_CORNER.lib for the tt, ss and ff corners of the 3.3 V specification. The grid is 5 input transitions by 5 loads, with one transient per grid point and input carrying both output edges. `make views` copies the Liberty to lib/, and signoff compares the two. The specify block of cells/CELL.v is generated from the committed tt Liberty at 0.3 ns and 10 fF by `make specify`.
 
+## Study
+
+`make study` prints the figures of the study from build/study/: the mobility ratio and the sizing of chox_and4a, the leakage of all 16 input vectors at tt and ff with the sleep vector marked, the stack factors, and the Penfield-Rubenstein estimate of the NAND4 fall beside its simulation. `make check-leakage` reruns every vector in a copy of the cell with its own supply and fails on a row that moved or a sleep mark on another vector. `make datasheet` writes the generated tables of doc/datasheets/CELL.md, each naming the files and the commit it was made from.
+
 benches/and4a.sp is the bench behind the specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners.
 
 slice.toml names the generator of each cell. A cell that lclayout cannot place or route is drawn by a generator of our own, and slice.toml gives the reason. doc/layout_notes.md records each lclayout run.
@@ -61,7 +65,9 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | characterise | build/lib/*.lib from the extracted netlists |
 | bench-characterise | times the characterisation and counts its ngspice processes and transients |
 | specify | rewrites the generated specify block of each cell's Verilog |
-| study | build/study/mobility.txt, the mobility ratio and the sizing of chox_and4a |
+| study | build/study/, the sizing, leakage table, stack factors and Penfield-Rubenstein estimate |
+| check-leakage | the per-vector rerun of the leakage table |
+| datasheet | the generated tables of doc/datasheets/*.md |
 | abutment | build/gds/chox_pairs.gds, every ordered pair of slices side by side |
 | views | copies the rebuilt LEF and Liberty to lef/ and lib/ |
 | rules | the own thick-oxide rule deck on every build/gds file |
@@ -79,7 +85,7 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | lef/, lib/ | committed LEF and Liberty, generated from the finished GDS and the extracted netlist |
 | benches/ | ngspice decks for the specification rows |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table and layout notes |
+| doc/ | design review table, layout notes and datasheets |
 | tests/ | tests, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (planted bugs) |
 
 GDS, extracted netlists, waveforms and logs stay in build/ and are never committed.
