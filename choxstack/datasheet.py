@@ -8,16 +8,13 @@ from liberty.parser import parse_liberty
 
 from choxstack.cdl import CdlError, read_cdl
 from choxstack.characterise import SPEC_LOAD_FF, SPEC_TRANSITION_NS
-from choxstack.specify import SpecifyError, read_delays, typical_liberty
+from choxstack.specify import SpecifyError, committed_liberty, read_delays, typical_liberty
 from choxstack.study.leakage import LeakageError, read_table
 
 STUDY = pathlib.Path(__file__).resolve().parents[1] / "build" / "study"
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIBRARIES = {
-    "tt": ROOT / "lib" / "chox_tt_025C_3v30.lib",
-    "ss": ROOT / "lib" / "chox_ss_125C_3v00.lib",
-}
+DELAY_CORNERS = ("tt", "ss")
 TABLE = re.compile(r"(<!-- table (?P<name>[a-z_]+) -->\n).*?(<!-- end table -->)", re.S)
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
 
@@ -93,7 +90,11 @@ def capacitance_table(cell, revision):
 
 def delay_table(cell, revision):
     rows = []
-    for corner, path in LIBRARIES.items():
+    try:
+        libraries = {corner: committed_liberty(corner) for corner in DELAY_CORNERS}
+    except SpecifyError as error:
+        raise DatasheetError(str(error)) from None
+    for corner, path in libraries.items():
         try:
             delays = read_delays(path, cell)
             transitions = read_delays(path, cell, tables=("rise_transition", "fall_transition"))
@@ -106,7 +107,7 @@ def delay_table(cell, revision):
                          f"{rise_slew:.3f}", f"{fall_slew:.3f}"))
     header = ("corner", "arc", "delay rise (ns)", "delay fall (ns)", "transition rise (ns)", "transition fall (ns)")
     note = (f"At an input transition of {SPEC_TRANSITION_NS:g} ns (20 % to 80 %) and a load of "
-            f"{SPEC_LOAD_FF:g} fF. {origin(LIBRARIES.values(), revision)}")
+            f"{SPEC_LOAD_FF:g} fF. {origin(libraries.values(), revision)}")
     return f"{markdown(header, rows)}\n\n{note}"
 
 

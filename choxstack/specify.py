@@ -2,17 +2,18 @@ import argparse
 import pathlib
 import re
 import sys
-import tomllib
 
 from liberty.parser import parse_liberty
 
+from choxstack import spice
+from choxstack.characterise import CharacteriseError, read_corners
+
+# Every specify delay is the table point of the specification's own ramp and load.
 from choxstack.characterise import SPEC_LOAD_FF as LOAD_FF
 from choxstack.characterise import SPEC_TRANSITION_NS as TRANSITION_NS
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "choxstack_3v3.limits.toml"
 
-# Every specify delay is the table point of the specification's own ramp and load.
 BLOCK = re.compile(r"\n[ \t]*// SPECIFY\n.*?endspecify\n", re.S)
 CAPACITANCE_UNITS_FF = {"ff": 1.0, "pf": 1000.0}
 
@@ -21,13 +22,19 @@ class SpecifyError(Exception):
     pass
 
 
-def typical_liberty(limits=LIMITS):
-    with open(limits, "rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
+def committed_liberty(corner_name, config=spice.CONFIG):
+    try:
+        corners = read_corners(config)
+    except CharacteriseError as error:
+        raise SpecifyError(str(error)) from None
     for corner in corners:
-        if corner.get("name") == "tt":
-            return ROOT / corner["lib"][0]
-    raise SpecifyError(f"{limits}: no tt corner")
+        if corner.corner.name == corner_name:
+            return ROOT / "lib" / corner.library
+    raise SpecifyError(f"{config}: no corner {corner_name}")
+
+
+def typical_liberty():
+    return committed_liberty("tt")
 
 
 def _unquote(value):
