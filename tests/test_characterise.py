@@ -338,6 +338,46 @@ def test_only_whole_corners_are_written(cell, tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == [CORNERS[0].library]
 
 
+def small_views():
+    corner = characterise.LibraryCorner(spice.Corner("tt", "tt", 3.3, 25.0), "chox_buf_tt.lib")
+    cell = characterise.Cell("chox_buf", ("A", "X", "VPWR", "VGND"), ("A",), "X", "A", {"A": {}}, 2.5)
+    timing = {"A": {kind: [[0.2]] for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
+    energy = {"A": {"rise_power": [[30.0]], "fall_power": [[20.0]]}}
+    views = characterise.CellViews(cell, corner, timing, energy, {"A": (2.0, 2.1)}, {(0,): 1.0, (1,): 3.0}, 2)
+    return corner, cell, views
+
+
+def test_liberty_thresholds_are_the_measured_shares():
+    corner, cell, views = small_views()
+    text = characterise.liberty_text(corner, [views], SPEC_POINT)
+    thresholds = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w*threshold\w*) : (\S+);", line)
+        if match:
+            thresholds[match[1]] = float(match[2])
+    expected = {}
+    for edge in ("rise", "fall"):
+        expected[f"input_threshold_pct_{edge}"] = characterise.DELAY_SHARE * 100
+        expected[f"output_threshold_pct_{edge}"] = characterise.DELAY_SHARE * 100
+        expected[f"slew_lower_threshold_pct_{edge}"] = characterise.SLEW_LOW * 100
+        expected[f"slew_upper_threshold_pct_{edge}"] = characterise.SLEW_HIGH * 100
+    assert thresholds == pytest.approx(expected)
+
+    # The deck takes delays at the input threshold and slews between the slew thresholds.
+    [step] = characterise.arc_steps(cell, SPEC_POINT)
+    vdd = corner.corner.vdd
+    commands = characterise.step_commands(cell, corner.corner, step)
+    for edge in ("rise", "fall"):
+        half = thresholds[f"input_threshold_pct_{edge}"] / 100 * vdd
+        low = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
+        high = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
+        start, end = (low, high) if edge == "rise" else (high, low)
+        assert (f"meas tran a_0_0_delay_{edge} trig v(in_a) val={half:g} {edge}=1 "
+                f"targ v(out_x) val={half:g} {edge}=1") in commands
+        assert (f"meas tran a_0_0_slew_{edge} trig v(out_x) val={start:g} {edge}=1 "
+                f"targ v(out_x) val={end:g} {edge}=1") in commands
+
+
 def test_liberty_text_has_no_path_or_date(cell):
     text = characterise.liberty_text(CORNERS[0], [hand_views(cell)], SPEC_POINT)
     assert str(ROOT) not in text and "/tmp" not in text

@@ -1,6 +1,7 @@
 import importlib.util
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -80,11 +81,13 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name, problem", [
-    ("garbled.spice", r"garbled\.spice:5: line not understood"),
-    ("no_ends.spice", r"no_ends\.spice: subcircuit chox_and4a has no \.ends"),
+    ("garbled.spice", r"garbled\.spice:5: Cw0 needs two nodes and a value"),
+    ("no_ends.spice", r"no_ends\.spice:2: \.subckt chox_and4a has no \.ends"),
     ("thin_oxide.spice", r"thin_oxide\.spice:3: X0 is a sky130_fd_pr__nfet_01v8"),
     ("no_width.spice", r"no_width\.spice:4: X1 has no positive w"),
     ("three_stack.spice", r"three_stack\.spice: the NAND4 stack is not one NMOS per input"),
+    ("swapped_ports.spice", r"swapped_ports\.spice:2: subcircuit is not chox_and4a A B C D X VPWR VGND"),
+    ("unprobed_net.spice", r"unprobed_net\.spice: devices on nets s0, which the study does not probe"),
 ])
 def test_faulty_netlist_fails_with_its_name(name, problem):
     with pytest.raises(LeakageError, match=problem):
@@ -255,6 +258,113 @@ def test_check_on_table_of_another_corner_fails(tmp_path):
     wrong.write_text((CASES / "clean.txt").read_text().replace("corner ff", "corner tt", 1))
     problems = leakage.check_corner(FF, wrong, runs=tmp_path / "runs")
     assert problems == [f"ff: {wrong} is for tt, 3.6 V, 0 C, not ff, 3.6 V, 0 C"]
+
+
+# CHECK AND WRITE COMMANDS
+
+def limits_corners():
+    with open(spice.LIMITS[leakage.SUPPLY], "rb") as handle:
+        entries = tomllib.load(handle)["corner"]
+    return {entry["name"]: entry for entry in entries}
+
+
+def corner_table(name):
+    entry = limits_corners()[name]
+    table = case("clean.txt")
+    return leakage.Table(name, float(entry["vdd"]), float(entry["temp"]), table.rows, f"{name} table")
+
+
+def write_study(folder, changes=None):
+    for name in leakage.CORNERS:
+        table = corner_table(name)
+        text = leakage.format_table(table)
+        if changes and name in changes:
+            text = text.replace(*changes[name])
+        leakage.table_path(name, folder).write_text(text)
+
+
+@pytest.fixture()
+def fixed_copies(monkeypatch):
+    copies = clean_copies()
+    monkeypatch.setattr(leakage, "measure_copies", lambda corner, *arguments: dict(copies))
+    return copies
+
+
+def test_corners_are_tt_and_ff_of_the_limits():
+    entries = limits_corners()
+    corners = leakage._corners()
+    assert [corner.name for corner in corners] == ["tt", "ff"]
+    for corner in corners:
+        entry = entries[corner.name]
+        assert (corner.process, corner.vdd, corner.temp) == (entry["process"], entry["vdd"], entry["temp"])
+    assert corners[0].vdd != corners[1].vdd and corners[0].temp != corners[1].temp
+
+
+def test_check_passes_tables_that_agree(tmp_path, fixed_copies, capsys):
+    write_study(tmp_path)
+    leakage.check_tables(tmp_path)
+    assert "every row of the tt and ff tables agrees with its own copy, sleep mark on 0000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_check_reports_a_row_over_tolerance_and_fails(tmp_path, fixed_copies, capsys, corner):
+    # 2.598 pA copy, 1 % is 0.02598 pA
+    write_study(tmp_path, {corner: ("\n1111 2.598 ", "\n1111 2.62399 ")})
+    with pytest.raises(LeakageError, match="1 problems in the leakage tables"):
+        leakage.check_tables(tmp_path)
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == 1
+    assert printed[0].startswith(f"{corner} row 1111: table 2.62399 pA, copy 2.598 pA")
+
+
+def test_check_reports_a_moved_sleep_mark(tmp_path, fixed_copies, capsys):
+    write_study(tmp_path, {"tt": (" sleep\n", " -\n")})
+    with pytest.raises(LeakageError, match="1 problems"):
+        leakage.check_tables(tmp_path)
+    assert capsys.readouterr().out == "tt: no row marked sleep\n"
+
+
+def test_check_without_a_table_fails(tmp_path, fixed_copies, capsys):
+    write_study(tmp_path)
+    leakage.table_path("tt", tmp_path).unlink()
+    with pytest.raises(LeakageError, match="1 problems"):
+        leakage.check_tables(tmp_path)
+    assert capsys.readouterr().out == f"{leakage.table_path('tt', tmp_path)}: file not found\n"
+
+
+def test_write_tables_reads_back(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(leakage, "measure_table", lambda corner: corner_table(corner.name))
+    leakage.write_tables(tmp_path)
+    printed = capsys.readouterr().out
+    for name in leakage.CORNERS:
+        path = leakage.table_path(name, tmp_path)
+        written = leakage.read_table(path)
+        entry = limits_corners()[name]
+        assert (written.corner, written.vdd, written.temp) == (name, entry["vdd"], entry["temp"])
+        assert {key: row.current for key, row in written.rows.items()} == clean_copies()
+        assert path.read_text() in printed
+
+
+def test_write_tables_writes_nothing_when_a_corner_fails(tmp_path, monkeypatch):
+    def measure(corner):
+        if corner.name == "ff":
+            raise LeakageError("ff: ngspice stopped")
+        return corner_table(corner.name)
+
+    monkeypatch.setattr(leakage, "measure_table", measure)
+    with pytest.raises(LeakageError, match="ff: ngspice stopped"):
+        leakage.write_tables(tmp_path / "study")
+    assert not (tmp_path / "study").exists()
+
+
+@pytest.mark.parametrize("arguments, command", [([], "write_tables"), (["--check"], "check_tables")])
+def test_main_runs_its_command_and_exits_on_failure(monkeypatch, arguments, command):
+    def failing():
+        raise LeakageError(f"{command} stopped")
+
+    monkeypatch.setattr(leakage, command, failing)
+    with pytest.raises(SystemExit, match=f"leakage: {command} stopped"):
+        leakage.main(arguments)
 
 
 # PLANTED FAULT

@@ -1,9 +1,11 @@
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
 from choxstack import spice
+from choxstack.cdl import Element, spice_number
 from choxstack.study import penfield
 from choxstack.study.penfield import PenfieldError, Stage
 
@@ -84,7 +86,7 @@ def test_ladder_reversed_puts_other_end_at_ground():
 # WIRE RESISTANCE
 
 def resistor(name, first, second, value):
-    return penfield.Element(name, (first, second), value)
+    return Element(name, (first, second), value)
 
 
 def test_effective_resistance_by_hand():
@@ -173,7 +175,8 @@ def test_magic_run_on_layout_gives_report_wires(study, tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("garbled_value", r"garbled_value.spice:4: Cw0 needs two nodes and a value"),
     ("no_area", r"no_area.spice:3: X7 needs exactly w, l, ad, as, pd, ps"),
-    ("no_ends", r"no_ends.spice: .subckt chox_and4a has no .ends"),
+    ("extra_key", r"extra_key\.spice:3: X7 needs exactly w, l, ad, as, pd, ps"),
+    ("no_ends", r"no_ends\.spice:2: \.subckt chox_and4a has no \.ends"),
 ])
 def test_garbled_netlist_fails(case, message):
     with pytest.raises(PenfieldError, match=message):
@@ -258,8 +261,10 @@ def test_device_results_by_hand(extracted):
     # 2 fC more for 1 um2 more, 1 fC more for 4 um more, over 3.3 V
     assert results.junction[NFET] == pytest.approx((2e-15 / 3.3, 1e-15 / 4 / 3.3))
     assert results.junction[PFET] == pytest.approx((2e-15 / 3.3, 1e-15 / 4 / 3.3))
-    assert results.overlap[penfield.Size(NFET, 1.24, 0.5)] == pytest.approx(1.2e-15 / 3.3)
-    assert results.overlap[penfield.Size(PFET, 0.68, 0.5)] == pytest.approx(0.5e-15 / 3.3)
+    nfet, pfet = penfield.overlap_sizes(extracted)
+    assert (nfet.model, pfet.model) == (NFET, PFET)
+    assert results.overlap[nfet] == pytest.approx(1.2e-15 / 3.3)
+    assert results.overlap[pfet] == pytest.approx(0.5e-15 / 3.3)
     assert results.gate == pytest.approx({"XMNX": 4.8e-15 / 3.3, "XMPX": 8.6e-15 / 3.3})
     assert results.r_eq == pytest.approx(sum(penfield.req_points(3.3)) / 11 / 4e-4)
 
@@ -381,6 +386,88 @@ def test_report_terms_add_up(study):
 def test_report_holds_inverter_gates_on_nand_only(study):
     gates = sorted(name for name in study if ".gate." in name)
     assert gates == ["node.nand.gate.XMNX_ff", "node.nand.gate.XMPX_ff"]
+
+
+# FALL DECK
+
+def deck_line(deck, start):
+    found = [line for line in deck.splitlines() if line.startswith(start)]
+    assert len(found) == 1, f"{len(found)} deck lines start with {start!r}"
+    return found[0]
+
+
+def pwl_points(text):
+    match = re.fullmatch(r"PWL\((.*)\)", text)
+    assert match, text
+    values = [spice_number(word) for word in match[1].split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_fall_deck_ramps_a_up_with_the_other_gates_at_the_supply():
+    identified = round_values()
+    deck = penfield.fall_deck(TT, identified)
+    vdd = TT.vdd
+
+    _, supply, ground, level = deck_line(deck, "Vpwr ").split()
+    assert (ground, float(level)) == ("0", vdd)
+
+    _, node, ground, ramp = deck_line(deck, "Va ").split(maxsplit=3)
+    assert ground == "0"
+    start = penfield.START_NS * 1e-9
+    end = (penfield.START_NS + penfield.RAMP_NS) * 1e-9
+    assert pwl_points(ramp) == [(0, 0), (pytest.approx(start), 0), (pytest.approx(end), pytest.approx(vdd))]
+
+    # rc_round_values.spice lists VGND and VPWR first
+    words = deck_line(deck, "Xcell ").split()
+    assert words[-1] == "chox_and4a" and len(words) == len(identified.netlist.ports) + 2
+    nodes = dict(zip(identified.netlist.ports, words[1:-1]))
+    assert nodes["A"] == node
+    assert [nodes[port] for port in ("B", "C", "D", "VPWR")] == [supply] * 4
+    assert nodes["VGND"] == "0"
+    assert deck_line(deck, "Cload ").split() == ["Cload", nodes["X"], "0", "10f"]
+
+    half = f"{vdd / 2:g}"
+    assert deck_line(deck, "meas tran fall ") == (
+        f"meas tran fall trig v({node}) val={half} rise=1 targ v(xcell.a_9) val={half} fall=1")
+
+
+# REPORT
+
+def round_report(fall):
+    identified = penfield.identify(penfield.read_netlist(CASES / "round_figures.spice"), penfield.read_schematic())
+    figures = penfield.DeviceFigures(
+        points=((3.3, 3.3e-4), (1.65, 1.65e-4)),
+        r_eq=10e3,
+        junction={NFET: (1e-15, 0.25e-15), PFET: (2e-15, 0.5e-15)},  # per um2, per um
+        overlap={penfield.Size(NFET, 1.24, 0.5): 0.5e-15, penfield.Size(PFET, 0.68, 0.5): 0.25e-15},
+        gate={"XMNX": 2e-15, "XMPX": 3e-15},
+    )
+    wires = {"VGND": 100.0, "s1": 200.0, "s2": 300.0, "s3": 400.0, "nand": 500.0}
+    report = {}
+    for line in penfield.report_text(TT, identified, figures, wires, fall).splitlines():
+        name, _, value = line.partition(" = ")
+        report[name] = float(value)
+    return report
+
+
+# Each NMOS side is 0.5 um2 and 2 um, 1 fF, and each PMOS side 0.25 um2 and
+# 1 um, also 1 fF. The stack nodes hold 0.1 fF of wire, two junctions and two
+# NMOS overlaps, 3.1 fF. The NAND4 output holds 0.5 fF of wire, five
+# junctions, one NMOS and four PMOS overlaps and 5 fF of gates, 12 fF.
+ROUND_NODES = {"s1": (10.3e3, 3.1), "s2": (20.6e3, 3.1), "s3": (31e3, 3.1), "nand": (41.5e3, 12.0)}
+ROUND_ESTIMATE_PS = 31.93 + 63.86 + 96.1 + 498.0
+
+
+@pytest.mark.parametrize("fall_ps", [500.0, 1000.0])
+def test_report_sum_and_ratio_by_hand(fall_ps):
+    report = round_report(fall_ps * 1e-12)
+    for node, (resistance, capacitance) in ROUND_NODES.items():
+        assert report[f"node.{node}.r_ohm"] == pytest.approx(resistance, rel=1e-5)
+        assert report[f"node.{node}.c_ff"] == pytest.approx(capacitance, rel=1e-5)
+        assert report[f"node.{node}.term_ps"] == pytest.approx(resistance * capacitance * 1e-3, rel=1e-5)
+    assert report["estimate_ps"] == pytest.approx(ROUND_ESTIMATE_PS, rel=1e-5)
+    assert report["simulated_ps"] == pytest.approx(fall_ps, rel=1e-5)
+    assert report["estimate_over_simulated"] == pytest.approx(ROUND_ESTIMATE_PS / fall_ps, rel=1e-5)
 
 
 # SECOND SIMULATION

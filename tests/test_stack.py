@@ -3,8 +3,9 @@ from pathlib import Path
 import pytest
 
 from choxstack import spice
+from choxstack.cdl import Device
 from choxstack.study import leakage, stack
-from choxstack.study.leakage import Device, LeakageError, Row, Table
+from choxstack.study.leakage import LeakageError, Row, Table
 
 CASES = Path(__file__).parent / "cases" / "leakage"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -14,11 +15,11 @@ FF = spice.find_corner("3v3", "ff")
 
 
 def nfet(name, drain, gate, source, w=1.0):
-    return Device(name, drain, gate, source, "VGND", NFET, w, 0.5, ())
+    return Device(name, drain, gate, source, "VGND", NFET, w, 0.5)
 
 
 def pfet(name, drain, gate, source, w=1.0):
-    return Device(name, drain, gate, source, "VPWR", PFET, w, 0.5, ())
+    return Device(name, drain, gate, source, "VPWR", PFET, w, 0.5)
 
 
 def counted(devices, voltages):
@@ -72,7 +73,7 @@ def tables():
 
 
 def one(devices, kind, gate):
-    found = [device for device in devices if device.kind == kind and device.gate == gate]
+    found = [device for device in devices if leakage.kind(device) == kind and device.gate == gate]
     assert len(found) == 1
     return found[0]
 
@@ -97,7 +98,7 @@ def test_sleep_factor_by_hand(reports, devices, tables, name):
 def test_stack_factor_by_hand(reports, devices, tables, name):
     _, currents, vectors = reports[name]
     stack_sum = sum(currents[f"nfet_w{device.w:g}_l{device.l:g}"]
-                    for device in devices if device.kind == "nfet" and device.gate in leakage.INPUTS)
+                    for device in devices if leakage.kind(device) == "nfet" and device.gate in leakage.INPUTS)
     for key, row in tables[name].rows.items():
         assert vectors[key]["stack_factor"] == pytest.approx(row.top / stack_sum, rel=1e-4)
 
@@ -108,7 +109,7 @@ def test_all_ones_current_against_single_devices(reports, devices, tables, name)
     # PMOS, each off with the whole supply across it.
     _, currents, _ = reports[name]
     inverter_nmos = one(devices, "nfet", "nand")
-    pmos = [device for device in devices if device.kind == "pfet" and device.gate in leakage.INPUTS]
+    pmos = [device for device in devices if leakage.kind(device) == "pfet" and device.gate in leakage.INPUTS]
     pmos_sum = sum(currents[f"pfet_w{device.w:g}_l{device.l:g}"] for device in pmos)
     row = tables[name].rows["1111"]
     assert len(pmos) == 4
@@ -131,7 +132,7 @@ def test_report_lists_every_distinct_device(reports, devices, name):
     settings, currents, _ = reports[name]
     corner = spice.find_corner("3v3", name)
     assert settings == {"corner": name, "vdd_v": f"{corner.vdd:g}", "temp_c": f"{corner.temp:g}"}
-    assert sorted(currents) == sorted({f"{device.kind}_w{device.w:g}_l{device.l:g}" for device in devices})
+    assert sorted(currents) == sorted({f"{leakage.kind(device)}_w{device.w:g}_l{device.l:g}" for device in devices})
     assert all(current > 0 for current in currents.values())
 
 
@@ -221,9 +222,9 @@ def test_vector_with_nothing_counted_fails():
 
 
 def test_distinct_devices_keep_first_geometry_in_netlist_order():
-    first = Device("X1", "nand", "A", "VPWR", "VPWR", PFET, 0.68, 0.5, (("ad", 0.17),))
-    second = Device("X2", "nand", "B", "VPWR", "VPWR", PFET, 0.68, 0.5, (("ad", 0.3675),))
-    other = Device("X3", "X", "nand", "VGND", "VGND", NFET, 0.77, 0.5, ())
+    first = Device("X1", "nand", "A", "VPWR", "VPWR", PFET, 0.68, 0.5, drain_area=0.17)
+    second = Device("X2", "nand", "B", "VPWR", "VPWR", PFET, 0.68, 0.5, drain_area=0.3675)
+    other = Device("X3", "X", "nand", "VGND", "VGND", NFET, 0.77, 0.5)
     singles = stack.distinct_devices([first, other, second])
     assert [single.label for single in singles] == ["pfet_w0.68_l0.5", "nfet_w0.77_l0.5"]
     assert singles[0].geometry == (("ad", 0.17),)

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from choxstack import spice
+from choxstack import cdl, spice
 
 ROOT = spice.ROOT
 CELL = "chox_and4a"
@@ -49,23 +49,6 @@ class LeakageError(Exception):
 
 
 @dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    model: str
-    w: float  # um
-    l: float  # um
-    geometry: tuple  # (name, value) pairs of ad, as, pd and ps
-
-    @property
-    def kind(self):
-        return MODELS[self.model]
-
-
-@dataclass(frozen=True)
 class Row:
     key: str  # input levels, A first
     current: float  # pA
@@ -86,76 +69,29 @@ class Table:
 
 # NETLIST
 
-ELEMENT = re.compile(r"^[CR]\S*\s+\S+\s+\S+\s+\S+$", re.IGNORECASE)
-PARAMETER = re.compile(r"^(?P<name>[a-z]+)=(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+def kind(device):
+    return MODELS[device.model]
 
 
-def _logical_lines(path, text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LeakageError(f"{path}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def _device(path, number, line):
-    fields = line.split()
-    if len(fields) < 6:
-        raise LeakageError(f"{path}:{number}: device line not understood: {line!r}")
-    name, drain, gate, source, body, model, *settings = fields
-    if model not in MODELS:
-        raise LeakageError(f"{path}:{number}: {name} is a {model}, not a thick-oxide FET of the kit")
-    values = {}
-    for setting in settings:
-        match = PARAMETER.match(setting.lower())
-        if match is None:
-            raise LeakageError(f"{path}:{number}: parameter {setting!r} of {name} not understood")
-        values[match["name"]] = float(match["value"])
-    for size in ("w", "l"):
-        if values.get(size, 0) <= 0:
-            raise LeakageError(f"{path}:{number}: {name} has no positive {size}")
-    geometry = tuple((key, values[key]) for key in GEOMETRY if key in values)
-    return Device(name, drain, gate, source, body, model, values["w"], values["l"], geometry)
+def geometry(device):
+    values = (device.drain_area, device.source_area, device.drain_perimeter, device.source_perimeter)
+    return tuple((key, value) for key, value in zip(GEOMETRY, values) if value is not None)
 
 
 def read_netlist(path=NETLIST):
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise LeakageError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LeakageError(f"{path}: unreadable ({error})") from None
+        cell = cdl.read_netlist(path, CELL)
+    except cdl.CdlError as error:
+        raise LeakageError(str(error)) from None
+    if cell.ports != PORTS:
+        raise LeakageError(f"{path}:{cell.line}: subcircuit is not {CELL} {' '.join(PORTS)}")
+    for device in cell.devices:
+        if device.model not in MODELS:
+            raise LeakageError(f"{path}:{device.line}: {device.name} is a {device.model}, "
+                               f"not a thick-oxide FET of the kit")
 
-    devices = []
-    opened = closed = False
-    for number, line in _logical_lines(path, text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and not opened:
-            if fields[1:] != [CELL, *PORTS]:
-                raise LeakageError(f"{path}:{number}: subcircuit is not {CELL} {' '.join(PORTS)}")
-            opened = True
-        elif keyword == ".ends" and opened and not closed:
-            closed = True
-        elif not opened or closed:
-            raise LeakageError(f"{path}:{number}: line outside the subcircuit {CELL}: {line!r}")
-        elif keyword.startswith("x"):
-            devices.append(_device(path, number, line))
-        elif not ELEMENT.match(line):
-            raise LeakageError(f"{path}:{number}: line not understood: {line!r}")
-    if not opened:
-        raise LeakageError(f"{path}: no subcircuit {CELL}")
-    if not closed:
-        raise LeakageError(f"{path}: subcircuit {CELL} has no .ends")
-
+    devices = cell.devices
     nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.body)}
     unknown = sorted(nets - set(PORTS) - set(INTERNAL))
     if unknown:
@@ -165,7 +101,7 @@ def read_netlist(path=NETLIST):
 
 
 def stack_devices(devices, source="netlist"):
-    stack = [device for device in devices if device.kind == "nfet" and device.gate in INPUTS]
+    stack = [device for device in devices if kind(device) == "nfet" and device.gate in INPUTS]
     if sorted(device.gate for device in stack) != sorted(INPUTS):
         raise LeakageError(f"{source}: the NAND4 stack is not one NMOS per input")
     return stack

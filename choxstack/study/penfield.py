@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from choxstack import spice
+from choxstack import cdl, spice
 from choxstack.cdl import CdlError, read_cdl
 from choxstack.study.mobility import LOAD_FF, NFET, PFET, RAMP_NS
 
@@ -42,37 +42,12 @@ START_NS = 1.0
 STOP_NS = 6.0
 STEP_PS = 2.0
 
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NODE_SUFFIX = re.compile(r"\.[nt]\d+$")  # Magic's points on a net in its rc netlist
 DEVICE_KEYS = ("w", "l", "ad", "as", "pd", "ps")
 
 
 class PenfieldError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    model: str
-    w: float  # um
-    l: float  # um
-    drain_area: float  # um2
-    source_area: float  # um2
-    drain_perimeter: float  # um
-    source_perimeter: float  # um
-
-
-@dataclass(frozen=True)
-class Element:
-    name: str
-    ends: tuple
-    value: float  # ohm or F
 
 
 @dataclass
@@ -140,104 +115,21 @@ class Term:
 
 # NETLISTS
 
-def spice_number(text):
-    match = NUMBER.match(text)
-    if match is None:
-        return None
-    return float(match[1]) * SCALE[(match[2] or "").lower()]
-
-
 def net_name(node):
     return NODE_SUFFIX.sub("", node)
-
-
-def _statements(text):
-    statements = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and statements:
-            start, previous = statements[-1]
-            statements[-1] = (start, f"{previous} {line[1:].strip()}")
-        else:
-            statements.append((number, line))
-    return statements
-
-
-def _device(where, words):
-    nodes = [word for word in words[1:] if "=" not in word]
-    settings = [word.split("=", 1) for word in words[1:] if "=" in word]
-    if len(nodes) != 5 or words[1:6] != nodes:
-        raise PenfieldError(f"{where}: {words[0]} needs drain, gate, source, body and model before its parameters")
-    if sorted(key.lower() for key, _ in settings) != sorted(DEVICE_KEYS):
-        raise PenfieldError(f"{where}: {words[0]} needs exactly {', '.join(DEVICE_KEYS)}")
-    values = {}
-    for key, text in settings:
-        value = spice_number(text)
-        if value is None or value < 0:
-            raise PenfieldError(f"{where}: {words[0]} {key}={text} is not a size")
-        values[key.lower()] = value
-    drain, gate, source, body, model = nodes
-    return Device(
-        name=words[0], drain=drain, gate=gate, source=source, body=body, model=model,
-        w=values["w"], l=values["l"],
-        drain_area=values["ad"], source_area=values["as"],
-        drain_perimeter=values["pd"], source_perimeter=values["ps"],
-    )
-
-
-def _element(where, words):
-    value = spice_number(words[3]) if len(words) == 4 else None
-    if value is None:
-        raise PenfieldError(f"{where}: {words[0]} needs two nodes and a value")
-    if value <= 0:
-        raise PenfieldError(f"{where}: {words[0]} = {words[3]} is not positive")
-    return Element(words[0], (words[1], words[2]), value)
 
 
 def read_netlist(path, cell=CELL):
     path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PenfieldError(f"{path}: file not found") from None
-
-    netlist = None
-    closed = False
-    for number, line in _statements(text):
-        where = f"{path}:{number}"
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if netlist is not None:
-                raise PenfieldError(f"{where}: a second .subckt")
-            if words[1:2] != [cell]:
-                raise PenfieldError(f"{where}: subcircuit is not {cell}")
-            netlist = Netlist(path, tuple(words[2:]), [], [], [])
-        elif keyword == ".ends" and netlist is not None and not closed:
-            closed = True
-        elif keyword == ".end":
-            break
-        elif netlist is None or closed:
-            raise PenfieldError(f"{where}: line outside .subckt {cell}: {line}")
-        elif keyword.startswith("x"):
-            netlist.devices.append(_device(where, words))
-        elif keyword.startswith("c"):
-            netlist.capacitors.append(_element(where, words))
-        elif keyword.startswith("r"):
-            netlist.resistors.append(_element(where, words))
-        else:
-            raise PenfieldError(f"{where}: line not understood: {line}")
-
-    if netlist is None:
-        raise PenfieldError(f"{path}: no .subckt {cell}")
-    if not closed:
-        raise PenfieldError(f"{path}: .subckt {cell} has no .ends")
-    names = [device.name for device in netlist.devices]
-    if len(set(names)) < len(names):
-        raise PenfieldError(f"{path}: a device name is given twice")
-    return netlist
+        subcircuit = cdl.read_netlist(path, cell)
+    except CdlError as error:
+        raise PenfieldError(str(error)) from None
+    for device in subcircuit.devices:
+        sizes = (device.drain_area, device.source_area, device.drain_perimeter, device.source_perimeter)
+        if None in sizes or device.parameters:
+            raise PenfieldError(f"{path}:{device.line}: {device.name} needs exactly {', '.join(DEVICE_KEYS)}")
+    return Netlist(path, subcircuit.ports, subcircuit.devices, subcircuit.capacitors, subcircuit.resistors)
 
 
 def read_schematic(path=SCHEMATIC, cell=CELL):

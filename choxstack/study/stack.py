@@ -46,13 +46,14 @@ def device_label(kind, w, l):
 
 
 def label_of(device):
-    return device_label(device.kind, device.w, device.l)
+    return device_label(leakage.kind(device), device.w, device.l)
 
 
 def distinct_devices(devices):
     singles = {}
     for device in devices:
-        singles.setdefault((device.model, device.w, device.l), Single(device.model, device.w, device.l, device.geometry))
+        single = Single(device.model, device.w, device.l, leakage.geometry(device))
+        singles.setdefault((device.model, device.w, device.l), single)
     return list(singles.values())
 
 
@@ -124,7 +125,7 @@ def _voltage(voltages, node, device):
 def is_off(device, voltages, vdd):
     ends = (_voltage(voltages, device.drain, device), _voltage(voltages, device.source, device))
     gate = _voltage(voltages, device.gate, device)
-    if device.kind == "nfet":
+    if leakage.kind(device) == "nfet":
         drive = gate - min(ends)
     else:
         drive = max(ends) - gate
