@@ -46,7 +46,10 @@ echo "@@ figures begin"
 echo "sleep_pa = $&sleep_pa"
 echo "@@ figures end"
 
-tran 2p 6n
+* The print step only sets the first time step, a hundredth of it, while the
+* largest step stays at 2 ps. A first step of 20 fs let the D input's sense
+* source fail to converge at ff, 5.5 V, with abstol = 1e-16.
+tran 20p 6n 0 2p
 let half = v(pwr)[0] / 2
 meas tran tpd_rise_a trig v(rise) val=$&half rise=1 targ v(x_rise_a) val=$&half rise=1
 meas tran tpd_rise_b trig v(rise) val=$&half rise=1 targ v(x_rise_b) val=$&half rise=1

@@ -17,6 +17,7 @@ MODEL_LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 FIGURES_BEGIN = "@@ figures begin"
 FIGURES_END = "@@ figures end"
+RETRY = "@@ retry"
 
 # ngspice reports most faults only in its log and still exits with 0, so the
 # whole log is scanned.
@@ -53,9 +54,10 @@ class Corner:
 
 
 class Figures(dict):
-    def __init__(self, values, source):
+    def __init__(self, values, source, retries=0):
         super().__init__(values)
         self.source = source
+        self.retries = retries
 
     def __missing__(self, name):
         raise SpiceError(f"{self.source}: figure {name} not printed")
@@ -150,11 +152,25 @@ def echo_figures(figures):
 def read_figures(log, source):
     values = {}
     inside = False
+    held = None  # a fault that the deck's next retry mark may clear
+    retries = 0
     for number, line in enumerate(log.splitlines(), start=1):
         text = line.strip()
+        if text == RETRY:
+            if held is None:
+                raise SpiceError(f"{source}: line {number}: retry with no failed run before it")
+            held = None
+            retries += 1
+            continue
         if FAULT.search(text):
-            raise SpiceError(f"{source}: line {number}: {text}")
+            if held is not None or inside:
+                first = held or (number, text)
+                raise SpiceError(f"{source}: line {first[0]}: {first[1]}")
+            held = (number, text)
+            continue
         if text == FIGURES_BEGIN:
+            if held is not None:
+                raise SpiceError(f"{source}: line {held[0]}: {held[1]}")
             if inside:
                 raise SpiceError(f"{source}: line {number}: figures block opened twice")
             inside = True
@@ -176,9 +192,32 @@ def read_figures(log, source):
         if name in values:
             raise SpiceError(f"{source}: line {number}: figure {name} printed twice")
         values[name] = value
+    if held is not None:
+        raise SpiceError(f"{source}: line {held[0]}: {held[1]}")
     if inside:
         raise SpiceError(f"{source}: figures block not closed")
-    return Figures(values, source)
+    return Figures(values, source, retries)
+
+
+# ngspice takes a hundredth of the print step as its first time step, so a
+# long print step with a short largest step starts the transient with a step
+# that the charge of the input gates can follow. With gmin = 1e-17 and
+# abstol = 1e-16, a first step of 20 fs let the branch current of an input
+# source fail to converge. A run that still stops at its first time points is
+# run once more with another print step, and the deck marks the retry.
+def transient(stop_ns, max_step_ps=2.0, print_steps_ps=(20.0, 30.0)):
+    first, retry = print_steps_ps
+    stop = stop_ns * 1e-9
+    return "\n".join([
+        f"tran {first:g}p {stop_ns:g}n 0 {max_step_ps:g}p",
+        "let run_end = vecmax(time)",
+        f"if run_end < {stop * (1 - 1e-3):.6g}",
+        f'echo "{RETRY}"',
+        "destroy all",
+        "reset",
+        f"tran {retry:g}p {stop_ns:g}n 0 {max_step_ps:g}p",
+        "end",
+    ])
 
 
 # RUN

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -195,3 +196,75 @@ def test_deck_header_selects_corner():
     assert header[1] == f'.lib "{spice.model_library()}" {corner.process}'
     assert header[2] == f".options {spice.read_options()}"
     assert header[3] == f".temp {corner.temp:g}"
+
+
+# RETRIED TRANSIENTS
+
+ABORTED = "tran simulation(s) aborted"
+
+
+def test_fault_cleared_by_retry_mark_passes():
+    figures = spice.read_figures(log_of(
+        'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vd#branch"',
+        ABORTED, spice.RETRY,
+        spice.FIGURES_BEGIN, "a = 1", spice.FIGURES_END,
+    ), "deck")
+    assert figures == {"a": 1.0}
+    assert figures.retries == 1
+
+
+def test_fault_without_retry_fails_before_figures():
+    with pytest.raises(spice.SpiceError, match=f"line 1: {re.escape(ABORTED)}"):
+        spice.read_figures(log_of(ABORTED, spice.FIGURES_BEGIN, "a = 1", spice.FIGURES_END), "deck")
+
+
+def test_fault_at_end_without_retry_fails():
+    with pytest.raises(spice.SpiceError, match="line 4: "):
+        spice.read_figures(log_of(spice.FIGURES_BEGIN, "a = 1", spice.FIGURES_END, ABORTED), "deck")
+
+
+def test_retry_that_fails_again_fails():
+    with pytest.raises(spice.SpiceError, match="line 3: "):
+        spice.read_figures(log_of(ABORTED, spice.RETRY, ABORTED,
+                                  spice.FIGURES_BEGIN, "a = 1", spice.FIGURES_END), "deck")
+
+
+def test_second_fault_before_retry_fails_on_the_first():
+    with pytest.raises(spice.SpiceError, match="line 1: "):
+        spice.read_figures(log_of(ABORTED, "Error: measure  tpd  trig(TRIG) : out of interval", spice.RETRY), "deck")
+
+
+def test_retry_without_fault_fails():
+    with pytest.raises(spice.SpiceError, match="retry with no failed run"):
+        spice.read_figures(log_of(spice.RETRY, spice.FIGURES_BEGIN, "a = 1", spice.FIGURES_END), "deck")
+
+
+def test_fault_inside_block_is_not_held():
+    with pytest.raises(spice.SpiceError, match="line 2: "):
+        spice.read_figures(log_of(spice.FIGURES_BEGIN, ABORTED, spice.FIGURES_END, spice.RETRY), "deck")
+
+
+def test_transient_reruns_a_short_run_with_the_other_step(tmp_path):
+    # The first run is cut to half its stop time here, as an abort at the
+    # first time points would leave it, so the retry must run the whole stop.
+    lines = spice.transient(10, 2, (20, 30)).splitlines()
+    assert lines[0] == "tran 20p 10n 0 2p"
+    lines[0] = "tran 20p 5n 0 2p"
+    deck = "\n".join([
+        "retry of a cut transient",
+        "V1 a 0 PWL(0 0 1n 1)",
+        "R1 a b 1k",
+        "C1 b 0 1p",
+        ".control",
+        *lines,
+        "let stop_ns = vecmax(time) * 1e9",
+        'echo "stop_ns = $&stop_ns"',
+        "quit",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "deck.spice").write_text(deck + "\n")
+    log = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True).stdout
+    assert spice.RETRY in log.splitlines()
+    assert "tran 30p 10n 0 2p" in lines
+    assert re.search(r"^stop_ns = 10$", log, re.MULTILINE)
