@@ -7,7 +7,7 @@ CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
 
 LAYOUT_SOURCES := tech/slice.toml tech/lclayout_sky130_g5v0.py $(wildcard choxstack/layout/*.py choxstack/layout/*.tcl) choxstack/cdl.py
 LIBS_3V3 := $(addprefix build/lib/,chox_tt_025C_3v30.lib chox_ss_125C_3v00.lib chox_ff_000C_3v60.lib)
-STUDY_SOURCES := choxstack/spice.py choxstack/study/mobility.py signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
+STUDY_SOURCES := choxstack/spice.py choxstack/cdl.py choxstack/study/mobility.py choxstack/study/sizing.py choxstack/layout/lcnetlist.py tech/slice.toml signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
 LEAKAGE_TABLES := build/study/leakage_tt.txt build/study/leakage_ff.txt
 STACK_REPORTS := build/study/stack_tt.txt build/study/stack_ff.txt
 
@@ -66,9 +66,11 @@ views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) $(LIBS_3V3)
 	cp $(filter build/lib/%,$^) lib/
 
 # STUDY
-build/study/mobility.txt: $(STUDY_SOURCES) $(VENV)/.installed
+# Sizes chox_and4a on the load of its latest extraction; the CDL must hold the printed widths.
+build/study/sizing.txt: build/extracted/chox_and4a.spice cells/chox_and4a.cdl $(STUDY_SOURCES) $(VENV)/.installed
 	@mkdir -p $(dir $@)
-	$(PY) -m choxstack.study.mobility > $@.part
+	$(PY) -m choxstack.study.sizing > $@.part
+	cat $@.part
 	mv $@.part $@
 
 $(LEAKAGE_TABLES) &: build/extracted/chox_and4a.spice choxstack/study/leakage.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
@@ -84,7 +86,7 @@ build/study/penfield_tt.txt: build/extracted/chox_and4a.spice build/gds/chox_and
 check-leakage: $(LEAKAGE_TABLES)
 	$(PY) -m choxstack.study.leakage --check
 
-study: build/study/mobility.txt $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt
+study: build/study/sizing.txt $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt
 
 # Rewrites the generated tables of each datasheet; run it on a committed tree, so the commit it names holds the sources.
 datasheet: library study

@@ -1,27 +1,20 @@
-import math
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from choxstack import spice
-from choxstack.cdl import read_cdl
 from choxstack.study import mobility
 
 ROOT = Path(__file__).resolve().parents[1]
-STUDY = ROOT / "build" / "study" / "mobility.txt"
-CELL = ROOT / "cells" / "chox_and4a.cdl"
-CASES = Path(__file__).parent / "cases" / "signoff"
+STUDY = ROOT / "build" / "study" / "sizing.txt"
 NFET = mobility.NFET
 PFET = mobility.PFET
 
 
-# STUDY OUTPUT
-
 @pytest.fixture(scope="module")
 def study():
     if not STUDY.is_file():
-        pytest.fail(f"{STUDY} missing, run python -m choxstack.study.mobility > {STUDY}")
+        pytest.fail(f"{STUDY} missing, run make study")
     figures = {}
     for number, line in enumerate(STUDY.read_text().splitlines(), start=1):
         name, _, value = line.partition(" = ")
@@ -38,185 +31,83 @@ def figure(study, name):
     return study[name]
 
 
-def delay_limit_from_file():
-    with open(spice.LIMITS["3v3"], "rb") as handle:
-        specs = tomllib.load(handle)["spec"]
-    return next(spec["max"] for spec in specs if spec["name"] == "and4a_delay")
+def currents(**changes):
+    values = {"idsat_n": 4e-4, "idsat_p": 2e-4, "charge_n": 6.6e-15, "charge_p": 3.3e-15,
+              "k2_n_1": 3e-4, "k2_n_2": 1.92e-4, "k4_n_1": 3e-4, "k4_n_4": 1.08e-4, "k2_p_1": 1.5e-4, "k2_p_2": 7.5e-5}
+    values.update(changes)
+    return spice.Figures(values, "deck")
 
 
-# WIDTH RULES
+# FIGURES BY HAND
 
-@pytest.mark.parametrize("width, rounded", [
-    (0.8401, 0.85), (0.84, 0.84), (4 * 0.21, 0.84),
-    (0.4199, 0.42), (0.42, 0.42), (0.4201, 0.43), (0.1, 0.42),
-])
-def test_round_width(width, rounded):
-    assert mobility.round_width(width) == rounded
-
-
-@pytest.mark.parametrize("r, first", [(2.1, 0.20), (2.0999, 0.21), (2.0, 0.21), (2.2, 0.20)])
-def test_first_unit_width_just_meets_pmos_minimum(r, first):
-    assert mobility.first_unit_width(r) == first
-    assert r * first >= 0.42
-    assert r * (first - 0.01) < 0.42
+def test_mobility_result_by_hand():
+    result = mobility.mobility_result(currents(), 3.3, True)
+    assert result["r"] == pytest.approx(2.0)
+    assert result["idsat_n_ua_per_um"] == pytest.approx(400 / mobility.PROBE_WIDTH_UM)
+    assert result["cg_n_ff_per_um"] == pytest.approx(2.0 / mobility.PROBE_WIDTH_UM)
+    assert result["cg_p_ff_per_um"] == pytest.approx(1.0 / mobility.PROBE_WIDTH_UM)
+    assert (result["k2_n"], result["k4_n"], result["k2_p"]) == pytest.approx((0.64, 0.36, 0.5))
 
 
-def test_unit_widths_step_by_hundredths():
-    widths = mobility.unit_widths(0.2, 200)
-    assert len(widths) == 200
-    assert (widths[0], widths[1], widths[-1]) == (0.2, 0.21, 2.19)
+def test_missing_mobility_figure_is_an_error_not_zero():
+    with pytest.raises(spice.SpiceError, match="idsat_p not printed"):
+        mobility.mobility_result(spice.Figures({"idsat_n": 4e-4}, "deck"), 3.3, False)
 
 
-def test_inverter_width_by_hand():
-    # sqrt(2 um * 8 fF / (1 fF/um * (1 + 1))) = sqrt(8) um
-    assert mobility.inverter_width(2.0, 1.0, 1.0, 8.0) == pytest.approx(math.sqrt(8))
+def test_missing_stack_figure_is_an_error_not_zero():
+    figures = currents()
+    del figures["k4_n_4"]
+    with pytest.raises(spice.SpiceError, match="k4_n_4 not printed"):
+        mobility.mobility_result(figures, 3.3, False)
 
 
-def test_size_cell_by_hand():
-    sizing = mobility.size_cell(0.31, 2.0, 2.0, 10.0)
-    assert sizing.w1 == pytest.approx(math.sqrt(0.31 * 10 / (2.0 * 3)))  # 0.7188 um
-    assert (sizing.nand4_nmos, sizing.nand4_pmos) == (1.24, 0.62)
-    assert (sizing.inv_nmos, sizing.inv_pmos) == (0.72, 1.44)
+def test_reversed_current_fails():
+    with pytest.raises(mobility.SizingError, match="idsat_p"):
+        mobility.mobility_result(currents(idsat_p=-2e-4), 3.3, False)
+
+
+@pytest.mark.parametrize("stacked, fails", [(2.999e-4, False), (3e-4, True), (3.3e-4, True)])
+def test_stack_carrying_as_much_as_one_device_fails(stacked, fails):
+    figures = currents(k2_n_2=stacked)
+    if fails:
+        with pytest.raises(mobility.SizingError, match="k2_n"):
+            mobility.stack_ratio(figures, "k2_n")
+    else:
+        assert mobility.stack_ratio(figures, "k2_n") == pytest.approx(0.99967, rel=1e-4)
+
+
+def test_reversed_stack_current_fails():
+    with pytest.raises(mobility.SizingError, match="k2_p: stack currents"):
+        mobility.stack_ratio(currents(k2_p_2=-7.5e-5), "k2_p")
 
 
 def test_gate_capacitance_weights_pmos_by_r():
     assert mobility.gate_capacitance(2.0, 1.0, 2.0) == pytest.approx(4 / 3)
 
 
-# WORST ARC
-
-def arcs(value):
-    return {(pin, edge): value for pin in mobility.INPUTS for edge in mobility.EDGES}
-
-
-def test_worst_delay_picks_greatest_in_either_order():
-    delays = arcs(0.3)
-    delays["a", "rise"], delays["d", "fall"] = 0.5, 0.4
-    assert mobility.worst_delay(delays) == (("a", "rise"), 0.5)
-    delays["a", "rise"], delays["d", "fall"] = 0.4, 0.5
-    assert mobility.worst_delay(delays) == (("d", "fall"), 0.5)
-
-
-def test_worst_delay_with_missing_arc_fails():
-    delays = arcs(0.3)
-    del delays["c", "fall"]
-    with pytest.raises(mobility.SizingError, match="c fall"):
-        mobility.worst_delay(delays)
+def test_deck_holds_each_stack_with_bodies_as_in_the_cells():
+    corner = spice.find_corner("3v3", "tt")
+    lines = mobility.mobility_deck(corner, False).splitlines()
+    stacks = [line for line in lines if line.startswith("Xk")]
+    assert len(stacks) == 1 + 2 + 1 + 4 + 1 + 2
+    assert f"Xk4_n_4_0 k4_n_4_top pwr k4_n_4_1 0 {NFET} w=1 l=0.5" in stacks
+    assert f"Xk4_n_4_3 k4_n_4_3 pwr 0 0 {NFET} w=1 l=0.5" in stacks
+    assert f"Xk2_p_2_0 k2_p_2_1 0 k2_p_2_top pwr {PFET} w=1 l=0.5" in stacks
+    assert f"Xk2_p_2_1 0 0 k2_p_2_1 pwr {PFET} w=1 l=0.5" in stacks
+    assert "Vk2_p_2 pwr k2_p_2_top 0" in lines
+    assert "let k4_n_4 = i(vk4_n_4)" in lines
+    assert "tran 5p 6n" not in lines
 
 
-def test_missing_step_figure_is_an_error_not_zero():
-    values = {f"tpd_{edge}_{pin}_4": 3e-10 for pin in mobility.INPUTS for edge in mobility.EDGES}
-    del values["tpd_rise_b_4"]
-    figures = spice.Figures(values, "search deck")
-    with pytest.raises(spice.SpiceError, match="tpd_rise_b_4 not printed"):
-        mobility.step_delays(figures, 4)
+# BUILT STUDY
 
-
-# UNIT WIDTH SEARCH
-
-def test_search_picks_first_width_under_limit():
-    candidates = mobility.unit_widths(0.2, 10)
-    table = [0.7, 0.65, 0.62, 0.6 + 1e-9, 0.6 - 1e-9, 0.55, 0.5, 0.5, 0.5, 0.5]
-    asked = []
-
-    def delay_of(step):
-        asked.append(step)
-        return table[step]
-
-    assert mobility.search_unit_width(candidates, 0.6, delay_of) == (4, 0.6 - 1e-9)
-    assert candidates[4] == 0.24
-    assert asked == [0, 1, 2, 3, 4]
-
-
-def test_search_accepts_delay_equal_to_limit():
-    table = [0.61, 0.6]
-    assert mobility.search_unit_width([0.2, 0.21], 0.6, table.__getitem__) == (1, 0.6)
-
-
-def test_search_that_runs_out_of_steps_fails():
-    candidates = mobility.unit_widths(0.2, 5)
-    with pytest.raises(mobility.SizingError, match="0.20 to 0.24 um meets 0.6 ns in 5 steps"):
-        mobility.search_unit_width(candidates, 0.6, lambda step: 0.6 + 1e-9)
-
-
-# MOBILITY FIGURES
-
-def test_mobility_result_by_hand():
-    figures = spice.Figures(
-        {"idsat_n": 4e-4, "idsat_p": 2e-4, "charge_n": 6.6e-15, "charge_p": 3.3e-15}, "deck")
-    result = mobility.mobility_result(figures, 3.3, True)
-    assert result["r"] == pytest.approx(2.0)
-    assert result["idsat_n_ua_per_um"] == pytest.approx(400 / mobility.PROBE_WIDTH_UM)
-    assert result["cg_n_ff_per_um"] == pytest.approx(2.0 / mobility.PROBE_WIDTH_UM)
-    assert result["cg_p_ff_per_um"] == pytest.approx(1.0 / mobility.PROBE_WIDTH_UM)
-
-
-def test_missing_mobility_figure_is_an_error_not_zero():
-    figures = spice.Figures({"idsat_n": 4e-4}, "deck")
-    with pytest.raises(spice.SpiceError, match="idsat_p not printed"):
-        mobility.mobility_result(figures, 3.3, False)
-
-
-def test_reversed_current_fails():
-    figures = spice.Figures({"idsat_n": 4e-4, "idsat_p": -2e-4}, "deck")
-    with pytest.raises(mobility.SizingError, match="idsat_p"):
-        mobility.mobility_result(figures, 3.3, False)
-
-
-# DELAY LIMIT
-
-def test_delay_limit_comes_from_locked_file():
-    assert mobility.delay_limit() == delay_limit_from_file()
-
-
-def test_delay_limit_without_max_fails():
-    with pytest.raises(mobility.SizingError, match="and4a_delay has no max"):
-        mobility.delay_limit(CASES / "delay_without_max.limits.toml")
-
-
-def test_delay_limit_without_spec_fails():
-    with pytest.raises(mobility.SizingError, match="no spec and4a_delay"):
-        mobility.delay_limit(CASES / "corner_without_vdd.limits.toml")
-
-
-def test_delay_limit_without_file_fails(tmp_path):
-    with pytest.raises(mobility.SizingError, match="nokit.limits.toml"):
-        mobility.delay_limit(tmp_path / "nokit.limits.toml")
-
-
-# SCHEMATIC WIDTHS
-
-def test_schematic_widths_equal_study(study):
-    cell = read_cdl(CELL)["chox_and4a"]
-    expected = {
-        "XMNA": "nand4_nmos", "XMNB": "nand4_nmos", "XMNC": "nand4_nmos", "XMND": "nand4_nmos",
-        "XMPA": "nand4_pmos", "XMPB": "nand4_pmos", "XMPC": "nand4_pmos", "XMPD": "nand4_pmos",
-        "XMNX": "inv_nmos", "XMPX": "inv_pmos",
-    }
-    for device, role in expected.items():
-        assert cell.device(device).w == figure(study, f"chox_and4a.{role}_w_um"), device
-        assert cell.device(device).l == mobility.LENGTH_UM, device
-
-
-def test_study_widths_follow_from_its_figures(study):
-    r = figure(study, "mobility.r_3v3")
-    cg = figure(study, "mobility.cg_ff_per_um")
-    w0 = figure(study, "sizing.w0_um")
-    sizing = mobility.size_cell(w0, r, cg)
-    assert figure(study, "sizing.w1_um") == pytest.approx(sizing.w1, abs=1e-3)
-    assert figure(study, "chox_and4a.nand4_nmos_w_um") == sizing.nand4_nmos
-    assert figure(study, "chox_and4a.nand4_pmos_w_um") == sizing.nand4_pmos
-    assert figure(study, "chox_and4a.inv_nmos_w_um") == sizing.inv_nmos
-    assert figure(study, "chox_and4a.inv_pmos_w_um") == sizing.inv_pmos
-    assert w0 >= figure(study, "sizing.first_w0_um") == mobility.first_unit_width(r)
-
-
-def test_study_delay_meets_locked_limit(study):
-    limit = delay_limit_from_file()
-    assert figure(study, "sizing.limit_ns") == limit
-    assert figure(study, "sizing.tpd_ss_ns") <= limit
-    assert figure(study, "sizing.tpd_ss_ns") == max(
-        figure(study, "sizing.tpd_rise_ss_ns"), figure(study, "sizing.tpd_fall_ss_ns"))
+@pytest.mark.parametrize("supply", ["3v3", "5v0"])
+def test_study_prints_mobility_and_stack_ratios(study, supply):
+    assert figure(study, f"mobility.r_{supply}") > 1
+    k2 = figure(study, f"stack.k2_n_{supply}")
+    k4 = figure(study, f"stack.k4_n_{supply}")
+    assert 0.5 < k2 < 1 and 0.25 < k4 < k2
+    assert 0 < figure(study, f"stack.k2_p_{supply}") < 1
 
 
 # SECOND SIMULATION AT TT
@@ -265,8 +156,6 @@ def test_currents_and_r_against_dc_sweep(study, tt_check):
     assert figure(study, "mobility.idsat_n_3v3_ua_per_um") == pytest.approx(current_n, rel=0.02)
     assert figure(study, "mobility.idsat_p_3v3_ua_per_um") == pytest.approx(current_p, rel=0.02)
     assert figure(study, "mobility.r_3v3") == pytest.approx(current_n / current_p, rel=0.02)
-    assert figure(study, "mobility.r_3v3") > 1
-    assert figure(study, "mobility.r_5v0") > 1
 
 
 def test_gate_capacitance_against_current_charging(study, tt_check):
@@ -279,41 +168,81 @@ def test_gate_capacitance_against_current_charging(study, tt_check):
     assert figure(study, "mobility.cg_ff_per_um") == pytest.approx(cg, rel=0.03)
 
 
-# SECOND SIMULATION AT SS
+# STACK RATIO FROM SINGLE DEVICES
 
-def test_schematic_delay_at_ss_against_study(study, tmp_path):
-    corner = spice.find_corner("3v3", "ss")
+SWEEP_STEP_V = 0.005
+
+
+def crossing(lower, upper):
+    """Middle node where the lower device (drain at the node) and the upper one
+    (source at the node) carry the same current, by linear interpolation."""
+    previous = None
+    for (node, low), (_, high) in zip(lower, upper):
+        difference = low - high
+        if previous is not None and (previous[1] < 0) != (difference < 0):
+            share = previous[1] / (previous[1] - difference)
+            current = previous[2] + share * (low - previous[2])
+            return previous[0] + share * (node - previous[0]), current
+        previous = (node, difference, low)
+    raise AssertionError("the two currents never cross")
+
+
+def test_crossing_by_hand_in_either_order():
+    lower = [(0.0, 0.0), (1.0, 2.0), (2.0, 4.0)]
+    upper = [(0.0, 3.0), (1.0, 2.5), (2.0, 2.0)]
+    node, current = crossing(lower, upper)
+    assert node == pytest.approx(1.2) and current == pytest.approx(2.4)
+    node, current = crossing(upper, lower)
+    assert node == pytest.approx(1.2) and current == pytest.approx(2.4)
+
+
+def single_device_deck(corner, kind):
     vdd = corner.vdd
-    half = vdd / 2
-    ramp = mobility.RAMP_NS
-    lines = [
-        spice.deck_header("chox_and4a schematic, one instance per input", corner),
-        f'.include "{CELL}"',
-        f"Vpw vpw 0 {vdd:g}",
-        f"Vin in 0 PULSE(0 {vdd:g} 2n {ramp:g}n {ramp:g}n 4n 20n)",
-    ]
-    for pin in "ABCD":
-        pins = ["in" if other == pin else "vpw" for other in "ABCD"]
-        lines += [
-            f"X{pin} {' '.join(pins)} out{pin} vpw 0 chox_and4a",
-            f"C{pin} out{pin} 0 {mobility.LOAD_FF:g}f",
-        ]
-    lines += [
+    model, gate, body = (NFET, f"{vdd:g}", "0") if kind == "n" else (PFET, "0", f"{vdd:g}")
+    # The lower device of a stack of two has the middle node above it, the
+    # upper one has it below. Each sits on a node of its own, both swept alike.
+    if kind == "n":
+        lower = f"XL node_a g 0 b {model} w=1 l=0.5"
+        upper = f"XU pwr g node_b b {model} w=1 l=0.5"
+    else:
+        lower = f"XL 0 g node_a b {model} w=1 l=0.5"
+        upper = f"XU node_b g pwr b {model} w=1 l=0.5"
+    return "\n".join([
+        spice.deck_header(f"single {kind} devices for k_2 at {corner.name}", corner),
+        f"Vpwr pwr 0 {vdd:g}",
+        f"Vg g 0 {gate}",
+        f"Vb b 0 {body}",
+        "Vnode node 0 0",
+        "Vlow node node_a 0",
+        "Vup node node_b 0",
+        lower,
+        upper,
         ".control",
-        "tran 2p 12n",
-        f"meas tran in_rise when v(in)={half:g} rise=1",
-        f"meas tran in_fall when v(in)={half:g} fall=1",
-    ]
-    names = ["in_rise", "in_fall"]
-    for pin in "ABCD":
-        for edge in ("rise", "fall"):
-            lines.append(f"meas tran out{pin}_{edge} when v(out{pin})={half:g} {edge}=1")
-            names.append(f"out{pin}_{edge}")
-    lines += [spice.echo_figures({name: name for name in names}), "quit", ".endc", ".end"]
-    figures = spice.run(tmp_path / "ss_check", "\n".join(lines), names)
+        f"dc Vnode 0 {vdd:g} {SWEEP_STEP_V:g}",
+        "let lower = i(vlow)",
+        "let upper = -i(vup)",
+        "print v(node) lower upper > sweep.txt",
+        "quit",
+        ".endc",
+        ".end",
+    ])
 
-    rise = max(figures[f"out{pin}_rise"] - figures["in_rise"] for pin in "ABCD") * 1e9
-    fall = max(figures[f"out{pin}_fall"] - figures["in_fall"] for pin in "ABCD") * 1e9
-    assert figure(study, "sizing.tpd_rise_ss_ns") == pytest.approx(rise, rel=0.02)
-    assert figure(study, "sizing.tpd_fall_ss_ns") == pytest.approx(fall, rel=0.02)
-    assert figure(study, "sizing.tpd_ss_ns") == pytest.approx(max(rise, fall), rel=0.02)
+
+@pytest.mark.parametrize("kind, name", [("n", "k2_n_3v3"), ("p", "k2_p_3v3")])
+def test_k2_against_middle_node_of_single_devices(study, tmp_path, kind, name):
+    corner = spice.find_corner("3v3", "tt")
+    run_dir = tmp_path / f"single_{kind}"
+    deck = single_device_deck(corner, kind)
+    spice.run(run_dir, deck)
+    points = []
+    for line in (run_dir / "sweep.txt").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 5 and fields[0].isdigit():
+            points.append(tuple(float(field) for field in fields[2:]))
+    assert len(points) > 0.9 * corner.vdd / SWEEP_STEP_V
+    lower = [(node, abs(current)) for node, current, _ in points]
+    upper = [(node, abs(current)) for node, _, current in points]
+    node, current = crossing(lower, upper)
+    single = max(current for _, current in upper)  # the upper device with its source at 0 V
+    assert 0 < node < corner.vdd
+    assert figure(study, f"stack.{name}") == pytest.approx(current / single, rel=0.02)

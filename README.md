@@ -49,7 +49,9 @@ For each cell, `make CELL` runs these steps:
 
 ## Study
 
-`make study` prints the figures of the study from build/study/: the mobility ratio and the sizing of chox_and4a, the leakage of all 16 input vectors at tt and ff with the sleep vector marked, the stack factors, and the Penfield-Rubenstein estimate of the NAND4 fall beside its simulation. `make check-leakage` reruns every vector in a copy of the cell with its own supply and fails on a row that moved or a sleep mark on another vector. `make datasheet` writes the generated tables of doc/datasheets/CELL.md, each naming the files and the commit it was made from.
+`make study` prints the figures of the study from build/study/: the sizing of chox_and4a, the leakage of all 16 input vectors at tt and ff with the sleep vector marked, the stack factors, and the Penfield-Rubenstein estimate of the NAND4 fall beside its simulation. `make check-leakage` reruns every vector in a copy of the cell with its own supply and fails on a row that moved or a sleep mark on another vector. `make datasheet` writes the generated tables of doc/datasheets/CELL.md, each naming the files and the commit it was made from.
+
+The sizing study (choxstack/study/sizing.py, build/study/sizing.txt) measures the mobility ratio r and the stack ratios k_2 and k_4 of the NMOS and k_2 of the PMOS at 3.3 V and 5 V. It sizes chox_and4a on the load of its latest extraction: junction area and perimeter scale with the trial widths and the extracted wiring is kept. r k_4 gives the starting NAND4 PMOS, equal stage efforts give the inverter, and the NAND4 PMOS is then set until input A's output rise and fall agree at ss 3.0 V, where the delay limit binds. Every candidate is judged against the delay, input capacitance and D-input balance rows of both locked limits files, each tightened by 4 %, and the narrowest that meets all of them is printed with its predicted delay for every arc beside the extracted one. cells/chox_and4a.cdl is written by hand, and a test holds it within 0.02 um of the printed widths. After a change to the cell, lay it out, extract it and run the study again until the widths hold.
 
 benches/and4a.sp is the bench behind the specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners.
 
@@ -65,7 +67,7 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | characterise | build/lib/*.lib from the extracted netlists |
 | bench-characterise | times the characterisation and counts its ngspice processes and transients |
 | specify | rewrites the generated specify block of each cell's Verilog |
-| study | build/study/, the sizing, leakage table, stack factors and Penfield-Rubenstein estimate |
+| study | build/study/, the sizing study, leakage table, stack factors and Penfield-Rubenstein estimate |
 | check-leakage | the per-vector rerun of the leakage table |
 | datasheet | the generated tables of doc/datasheets/*.md |
 | abutment | build/gds/chox_pairs.gds, every ordered pair of slices side by side |
