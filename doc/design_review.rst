@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the plan's design review (R1 to R12) and the cases of its second review (S1 and S2). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
+This table follows the findings of the plan's design review (R1 to R12), the cases of its second review (S1 and S2), the miss of the first build (B1) and the findings of the review after it (T1 and T2). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -24,7 +24,7 @@ Findings of the design review
      - Internal energy goes negative on falling-output arcs when the load's C V^2 is subtracted on every arc.
      - high
      - choxstack/characterise.py subtracts C V^2 only where the supply charges the load (output rising) and stops on an energy that is not positive.
-     - tests/test_characterise.py holds every falling-output energy positive and compares energy with a separate deck. Its case that the falling energy stays below the rising arc's supply energy fails for input A (157.2 against 154.3 fJ at tt, 0.3 ns and 10 fF), because A falling recharges the three stack nodes above it as well as the NAND4 output, and stays in as a listed miss. signoff's arcs check re-simulates the energies within its bound.
+     - tests/test_characterise.py holds every falling-output energy positive and compares energy with a separate deck. Its case that the falling energy stays below the rising arc's supply energy failed for input A on the first widths (157.2 against 154.3 fJ at tt, 0.3 ns and 10 fF), because A falling recharges the three stack nodes above it as well as the NAND4 output. On the resized cell it holds for every input at tt, ss and ff (140.8 against 157.8 fJ for A at tt in the Liberty of the commit that resized it), so the case is no longer a listed miss. signoff's arcs check re-simulates the energies within its bound.
    * - R3
      - Rivals C and D cannot show what they exist to show.
      - medium
@@ -58,7 +58,7 @@ Findings of the design review
    * - R9
      - A variant that does not route costs ten minutes of every CI run.
      - high
-     - slice.toml names each cell's generator, and CI runs only that path and fails when it fails. The router's limit is a count, 24 for chox_and4a, twice the 12 iterations of its last route.
+     - slice.toml names each cell's generator, and CI runs only that path and fails when it fails. The router's limit is a count, 24 for chox_and4a, twice the 12 iterations that its first layout needed. The resized cell routes on the first pass.
      - tests/test_layout.py (generator entries and fallback reasons). Every CI run prints the iteration count and time of the lclayout run.
    * - R10
      - The study's separate ngspice processes blow their budget.
@@ -98,3 +98,32 @@ Cases of the second review
      - medium
      - Each EN-to-Xi energy arc is to be taken with only slice i's A, B and C high and the other slices' inputs low.
      - Not built yet. The rule stands in the tile's pending row.
+
+Miss of the first build and the review after it
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - The first chox_and4a was sized with the notes' 1/n stack rule on the schematic alone. After extraction it was 0.753 ns at ss against 0.6 ns, 0.15 ns slow, and its D-input balance was 0.729 at tt against 0.8, because four stack NMOS carry 0.367 of one device and not 1/4, and junction and wiring capacitance added 0.10 to 0.16 ns.
+     - high
+     - choxstack/study/sizing.py sizes the cell on the load of its own latest extraction (junction area and perimeter per um of width, the extracted wiring kept), with the stack ratios that choxstack/study/mobility.py measures. The CDL now holds 0.97, 0.92, 0.82 and 1.70 um.
+     - signoff's spec check on the resized cell: 0.572 ns at ss, balance 0.990 at tt, 4.29 fF, 0.105 pA at ff (`signoff sim` at the commit that resized it). tests/test_sizing.py holds the committed widths to the study's choice within 0.02 um.
+   * - T1
+     - Equal DC currents (NAND4 PMOS at r k_4 times the stack NMOS, inverter at r) leave no sizing under the input limit that meets 0.6 ns with margin, because on the A-falling arc one NAND4 PMOS also charges the three stack nodes.
+     - high
+     - r k_4 and r give only the starting widths. The inverter NMOS follows from equal stage efforts with the stack driving like k_4 times its width, its PMOS is r times that within one finger, and the NAND4 PMOS is set by transient simulation until input A's output rise and fall agree within 1 %. The balance is taken at ss 3.0 V, where the delay limit binds, and not at tt as the plan states: a probe of the study's stand-in deck on the first extraction, over a grid of widths in 0.1 um steps, gave 0.58 to 0.61 ns at ss 3.0 V for every sizing with A balanced within 5 % at tt and under 5 fF at 5 V, because at 125 C the stack slows more than the PMOS. The D-input balance row at tt checks the result. The search has hard bounds (one finger per device, so five columns and 12 tracks) and counts (8 balance rounds, 4 candidates simulated at every corner), and fails naming the limit it could not meet.
+     - tests/test_sizing.py: the balance just inside and just past its tolerance after the last round, a candidate just past each limit, the evaluation count one short, the deck text. tests/test_mobility.py compares k_2 with the middle node solved from single-device sweeps. The study prints its predicted delay for every arc at four corners beside the extracted one, and the test holds them within 3 %.
+   * - T2
+     - A layout sized at 3.3 V fails the 5 V rows: on the first widths the D-input balance was 0.617 at tt 5.0 V against 0.75.
+     - high
+     - The study reads both locked limits files and judges every candidate on the delay at tt and ss, the input capacitance and the D-input balance at tt, at 3.3 V and at 5 V, each limit tightened by 4 %.
+     - tests/test_sizing.py reads the rows of both files. The bench run by hand on the resized extraction (`signoff sim` with the 5 V limits at the commit that resized it) gave 0.329 ns, balance 0.922 and 4.40 fF at tt 5.0 V and 0.414 ns at ss 4.5 V, inside every 5 V limit. The 5 V configuration itself is not built yet.
+

@@ -625,14 +625,8 @@ def test_falling_energy_is_positive(libraries, name):
         assert all(value > 0 for row in values(power.find("rise_power")) for value in row)
 
 
-A_RECHARGES_STACK = ("pin A's falling-output energy recharges the nand node and the three stack nodes "
-                "above A, and at 0.3 ns and 10 fF it lies 1 to 5 % above the rising arc's supply energy")
-
-
 @pytest.mark.parametrize("name", [corner.corner.name for corner in CORNERS])
-@pytest.mark.parametrize("pin", [
-    pytest.param("A", marks=pytest.mark.xfail(strict=True, reason=A_RECHARGES_STACK)), "B", "C", "D",
-])
+@pytest.mark.parametrize("pin", ["A", "B", "C", "D"])
 def test_falling_energy_below_rising_supply_energy(libraries, name, pin):
     corner, library, cell = cell_of(libraries, name)
     row = index(library, 1).index(0.3)

@@ -14,18 +14,21 @@ The command, as choxstack/layout/generate.py runs it with PYTHONHASHSEED=1:
 
 | item | result |
 | --- | --- |
+| widths | NAND4 NMOS 0.97 um, NAND4 PMOS 0.92 um, inverter 0.82 and 1.70 um, one finger each |
 | placement | Euler placer, five columns, D nearest the NAND4 output (D C B A, then the inverter) |
-| routing | 12 iterations of the limit of 24 |
+| routing | first pass, no rip-up (lclayout prints 0 iterations), of the limit of 24 |
 | lclayout's own LVS | SUCCESS |
-| run time | 13 to 14 s |
+| run time | 5 to 8 s |
 | slice | 12 tracks (6.0 um) by 5.6 um, pins D C B A X on tracks 2 4 6 8 11 |
+
+The first layout (NAND4 NMOS 1.24 um, NAND4 PMOS 0.68 um, inverter 0.77 and 1.68 um) needed 12 routing iterations and 13 to 14 s. The sizing study then narrowed the stack and widened the NAND4 PMOS and the inverter NMOS. The slice kept its five columns, its 12 tracks and its area, and the pins moved by at most 0.34 um along their tracks.
 
 The placement printed by lclayout:
 
     (VPWR, D, NAND) | (NAND, C, VPWR) | (VPWR, B, NAND) | (NAND, A, VPWR) | (VPWR, NAND, X)
      (NAND, D, S3)  |   (S3, C, S2)    |   (S2, B, S1)    |  (S1, A, VGND)  | (VGND, NAND, X)
 
-The router's limit is twice the 12 iterations of the last successful route. A placement that cannot route stops at the limit, a count, and the build fails there.
+The router's limit of 24 is twice the 12 iterations that the first layout needed, and the resized cell routes within it on the first pass. A placement that cannot route stops at the limit, a count, and the build fails there.
 
 Two settings of the technology file decided whether the cell routed correctly:
 
