@@ -14,6 +14,7 @@ from choxstack.layout.template import (
     TemplateError,
     cell_geometry,
     generator_of,
+    lclayout_settings,
     load_tech,
     load_template,
 )
@@ -81,6 +82,71 @@ def test_fallback_needs_a_reason(template):
     edited["generator"]["chox_and4a"] = "nokit"
     with pytest.raises(TemplateError, match="neither lclayout nor fallback"):
         generator_of(edited, "chox_and4a")
+
+
+def test_unknown_lclayout_key_fails(tmp_path):
+    text = SLICE_TOML.read_text().replace('placer = "smt"', 'placer = "smt"\nplacment = "tech/chox_and4b.json"')
+    broken = tmp_path / "slice.toml"
+    broken.write_text(text)
+    with pytest.raises(TemplateError, match="lclayout.chox_and4b has unknown keys placment"):
+        load_template(broken)
+
+
+def test_placement_outside_tech_fails_on_load(tmp_path):
+    text = SLICE_TOML.read_text().replace('"tech/chox_and4b.placement.json"', '"build/chox_and4b.placement.json"')
+    broken = tmp_path / "slice.toml"
+    broken.write_text(text)
+    with pytest.raises(TemplateError, match="lclayout.chox_and4b.placement must be a .json path under tech/"):
+        load_template(broken)
+
+
+@pytest.mark.parametrize("placement, good", [
+    ("tech/chox_and4b.placement.json", True),
+    ("tech/placements/chox_and4b.json", True),
+    ("build/chox_and4b.placement.json", False),
+    ("/work/main/tech/chox_and4b.placement.json", False),
+    ("tech/../cells/chox_and4b.json", False),
+    ("tech/chox_and4b.placement.toml", False),
+    ("tech/chox_and4b.placement.json.bak", False),
+    ("tech/.json", False),
+    ("tech", False),
+    ("", False),
+    (5, False),
+])
+def test_placement_path_must_be_json_under_tech(template, placement, good):
+    edited = copy.deepcopy(template)
+    edited["lclayout"]["chox_and4b"]["placement"] = placement
+    if good:
+        assert lclayout_settings(edited, "chox_and4b")["placement"] == placement
+    else:
+        with pytest.raises(TemplateError, match="placement must be a .json path under tech/"):
+            lclayout_settings(edited, "chox_and4b")
+
+
+@pytest.mark.parametrize("limit, good", [(1, True), (0, False), (-14, False), (14.0, False), ("14", False), (True, False)])
+def test_route_limit_is_a_count_of_at_least_one(template, limit, good):
+    edited = copy.deepcopy(template)
+    edited["lclayout"]["chox_and4a"]["route_max_iter"] = limit
+    if good:
+        assert lclayout_settings(edited, "chox_and4a")["route_max_iter"] == limit
+    else:
+        with pytest.raises(TemplateError, match="route_max_iter must be a whole count"):
+            lclayout_settings(edited, "chox_and4a")
+
+
+def test_placer_must_be_one_of_lclayout(template):
+    edited = copy.deepcopy(template)
+    edited["lclayout"]["chox_and4a"]["placer"] = "annealing"
+    with pytest.raises(TemplateError, match="placer must be one of meta, flat, hierarchical, smt"):
+        lclayout_settings(edited, "chox_and4a")
+    del edited["lclayout"]["chox_and4a"]["placer"]
+    with pytest.raises(TemplateError, match="placer must be one of"):
+        lclayout_settings(edited, "chox_and4a")
+
+
+def test_cell_without_an_lclayout_table_fails(template):
+    with pytest.raises(TemplateError, match="no table lclayout.chox_nand2"):
+        lclayout_settings(template, "chox_nand2")
 
 
 def test_pin_track_outside_the_slice_fails(template):

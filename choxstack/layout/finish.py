@@ -78,6 +78,17 @@ def read_generated(path, cell_name):
 
 
 # TEMPLATE
+# The generator may label nets on diffusion, poly and contacts too, and such a
+# label on a piece that the router left apart or joined reads as an open or a
+# short. Every text goes, and the ports are labelled again on metal below.
+def drop_labels(layout, cell):
+    for index in layout.layer_indexes():
+        shapes = cell.shapes(index)
+        texts = [shape for shape in shapes.each() if shape.is_text()]
+        for shape in texts:
+            shapes.erase(shape)
+
+
 def place_in_slice(layout, cell, template, width, height):
     rail = template["rail_width_um"]
     drawn = cell.bbox()
@@ -263,6 +274,7 @@ def finish(cell_name, source, target, work, template=None, tech=None):
 
     layout, cell = read_generated(source, cell_name)
     signal_points = {name: point for name, point in pin_points(layout, cell).items() if name not in (SUPPLY, GROUND)}
+    drop_labels(layout, cell)
 
     place_in_slice(layout, cell, template, width, height)
     shift = int(round(template["rail_width_um"] / 2 / layout.dbu))

@@ -22,6 +22,8 @@ REQUIRED = {
     "lclayout": dict,
 }
 GENERATORS = ("lclayout", "fallback")
+PLACERS = ("meta", "flat", "hierarchical", "smt")  # lclayout's --placer choices
+LCLAYOUT_KEYS = ("placer", "route_max_iter", "placement")
 
 
 class TemplateError(Exception):
@@ -49,6 +51,9 @@ def load_template(path=SLICE_TOML):
             raise TemplateError(f"{path}: tap.{side} needs x_um and y_um")
     for cell, entry in template["generator"].items():
         generator_of(template, cell, path)
+    for cell, settings in template["lclayout"].items():
+        if isinstance(settings, dict):
+            lclayout_settings(template, cell, path)
     return template
 
 
@@ -63,6 +68,30 @@ def generator_of(template, cell, path=SLICE_TOML):
     if entry["path"] == "fallback" and not str(entry.get("reason", "")).strip():
         raise TemplateError(f"{path}: generator.{cell} is a fallback without a reason")
     return entry
+
+
+def lclayout_settings(template, cell, path=SLICE_TOML):
+    settings = template["lclayout"].get(cell)
+    if not isinstance(settings, dict):
+        raise TemplateError(f"{path}: no table lclayout.{cell}")
+    unknown = sorted(set(settings) - set(LCLAYOUT_KEYS))
+    if unknown:
+        raise TemplateError(f"{path}: lclayout.{cell} has unknown keys {', '.join(unknown)}")
+    if settings.get("placer") not in PLACERS:
+        raise TemplateError(f"{path}: lclayout.{cell}.placer must be one of {', '.join(PLACERS)}")
+    limit = settings.get("route_max_iter")
+    if type(limit) is not int or limit < 1:
+        raise TemplateError(f"{path}: lclayout.{cell}.route_max_iter must be a whole count of at least 1")
+
+    # The placement file is committed, so it must sit in tech/ next to the
+    # template and never in build/, which a clean build removes.
+    if "placement" in settings:
+        placement = settings["placement"]
+        relative = pathlib.PurePosixPath(placement if isinstance(placement, str) else "")
+        parts = relative.parts
+        if len(parts) < 2 or parts[0] != "tech" or ".." in parts or relative.suffix != ".json":
+            raise TemplateError(f"{path}: lclayout.{cell}.placement must be a .json path under tech/")
+    return settings
 
 
 def cell_geometry(template, cell, path=SLICE_TOML):
