@@ -9,12 +9,18 @@ from liberty.parser import parse_liberty
 from choxstack.cdl import CdlError, read_cdl
 from choxstack.characterise import SPEC_LOAD_FF, SPEC_TRANSITION_NS
 from choxstack.specify import SpecifyError, committed_liberty, read_delays, typical_liberty
+from choxstack.study import leakage, penfield, stack
 from choxstack.study.leakage import LeakageError, read_table
 
 STUDY = pathlib.Path(__file__).resolve().parents[1] / "build" / "study"
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DELAY_CORNERS = ("tt", "ss")
+STUDY_CORNERS = ("tt", "ff")
+STACK_VECTORS = ("0000", "0001", "0111", "1110")
+KIND_NAMES = {"nfet": "NMOS", "pfet": "PMOS"}
+FACTOR_COLUMN = re.compile(r"(?P<kind>nfet|pfet)_(?P<output>\S+)_factor")
+STACK_LIST = "stack rail output devices"
 TABLE = re.compile(r"(<!-- table (?P<name>[a-z_]+) -->\n).*?(<!-- end table -->)", re.S)
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
 
@@ -112,23 +118,26 @@ def delay_table(cell, revision):
 
 
 # TABLES FROM THE STUDY
-def leakage_table(revision):
+def leakage_table(cell, revision):
+    sources = [leakage.table_path(cell, corner, STUDY) for corner in STUDY_CORNERS]
     tables = {}
-    for corner in ("tt", "ff"):
+    for corner, path in zip(STUDY_CORNERS, sources):
         try:
-            tables[corner] = read_table(STUDY / f"leakage_{corner}.txt")
+            tables[corner] = read_table(path)
         except LeakageError as error:
             raise DatasheetError(str(error)) from None
+        if tables[corner].cell != cell:
+            raise DatasheetError(f"{path}: table of {tables[corner].cell}, not {cell}")
+    typical, fast = (tables[corner] for corner in STUDY_CORNERS)
     rows = []
-    for key in sorted(tables["tt"].rows):
-        typical, fast = tables["tt"].rows[key], tables["ff"].rows.get(key)
-        if fast is None:
-            raise DatasheetError(f"{STUDY / 'leakage_ff.txt'}: no row {key}")
-        mark = "sleep" if "sleep" in (typical.mark, fast.mark) else ""
-        rows.append((key, f"{typical.current:.4g}", f"{typical.power:.4g}", f"{fast.current:.4g}",
-                     f"{fast.power:.4g}", mark))
+    for key in sorted(typical.rows):
+        if key not in fast.rows:
+            raise DatasheetError(f"{fast.source}: no row {key}")
+        low, high = typical.rows[key], fast.rows[key]
+        mark = "sleep" if "sleep" in (low.mark, high.mark) else ""
+        rows.append((key, f"{low.current:.4g}", f"{low.power:.4g}", f"{high.current:.4g}",
+                     f"{high.power:.4g}", mark))
     header = ("ABCD", "I tt (pA)", "P tt (pW)", "I ff (pA)", "P ff (pW)", "")
-    sources = [STUDY / f"leakage_{corner}.txt" for corner in ("tt", "ff")]
     return f"{markdown(header, rows)}\n\n{origin(sources, revision)}"
 
 
@@ -147,31 +156,67 @@ def _columns(path, header):
                 if len(fields) != len(names):
                     raise DatasheetError(f"{path}: line {row!r} has {len(fields)} fields, not {len(names)}")
                 rows.append(dict(zip(names, fields)))
-            return rows
+            return names, rows
     raise DatasheetError(f"{path}: no {header[0]} table")
 
 
-def stack_table(revision):
-    factors = {}
-    sources = []
-    for corner in ("tt", "ff"):
-        path = STUDY / f"stack_{corner}.txt"
-        sources.append(path)
-        factors[corner] = {row["vector"]: row for row in
-                           _columns(path, ("vector", "cell_factor", "stack_factor"))}
+def stack_label(column):
+    match = FACTOR_COLUMN.fullmatch(column)
+    return f"{match['output']} {KIND_NAMES[match['kind']]} stack"
+
+
+def listed_stacks(path):
+    lines = path.read_text().splitlines()
+    if STACK_LIST not in lines:
+        raise DatasheetError(f"{path}: no {STACK_LIST} list")
+    names = []
+    for line in lines[lines.index(STACK_LIST) + 1:]:
+        if line.startswith("vector "):
+            return names
+        names.append(line.split()[0])
+    raise DatasheetError(f"{path}: no vector table after the {STACK_LIST} list")
+
+
+def stack_table(cell, revision):
+    sources = [stack.stack_path(cell, corner, STUDY) for corner in STUDY_CORNERS]
+    factors, stacks = {}, {}
+    for corner, path in zip(STUDY_CORNERS, sources):
+        names, rows = _columns(path, ("vector", "cell_factor"))
+        stacks[corner] = [name for name in names if FACTOR_COLUMN.fullmatch(name)]
+        if not stacks[corner]:
+            raise DatasheetError(f"{path}: no column nfet_OUTPUT_factor or pfet_OUTPUT_factor")
+        listed = listed_stacks(path)
+        if [name.removesuffix("_factor") for name in stacks[corner]] != listed:
+            columns = " ".join(name.removesuffix("_factor") for name in stacks[corner])
+            raise DatasheetError(f"{path}: factor columns of {columns}, stacks {' '.join(listed)}")
+        factors[corner] = {row["vector"]: row for row in rows}
+    typical, fast = (stacks[corner] for corner in STUDY_CORNERS)
+    if typical != fast:
+        raise DatasheetError(f"{sources[0]} and {sources[1]} have different stacks")
     rows = []
-    for key in ("0000", "0001", "0111", "1110"):
-        for corner in ("tt", "ff"):
+    for key in STACK_VECTORS:
+        row = [key]
+        for corner, path in zip(STUDY_CORNERS, sources):
             if key not in factors[corner]:
-                raise DatasheetError(f"{STUDY / f'stack_{corner}.txt'}: no vector {key}")
-        rows.append((key, *(f"{float(factors[corner][key][name]):.3g}" for corner in ("tt", "ff")
-                            for name in ("cell_factor", "stack_factor"))))
-    header = ("ABCD", "cell tt", "NAND4 stack tt", "cell ff", "NAND4 stack ff")
+                raise DatasheetError(f"{path}: no vector {key}")
+            for name in ("cell_factor", *typical):
+                text = factors[corner][key][name]
+                try:
+                    row.append(f"{float(text):.3g}")
+                except ValueError:
+                    raise DatasheetError(f"{path}: {name} {text!r} of {key} is not a number") from None
+        rows.append(row)
+    header = ("ABCD", *(f"{label} {corner}" for corner in STUDY_CORNERS
+                        for label in ("cell", *map(stack_label, typical))))
     return f"{markdown(header, rows)}\n\n{origin(sources, revision)}"
 
 
-def penfield_table(revision):
-    path = STUDY / "penfield_tt.txt"
+# Only the cell of choxstack/study/penfield.py has an estimate.
+def penfield_path(cell):
+    return STUDY / f"penfield_{penfield.CORNER}.txt" if cell == penfield.CELL else None
+
+
+def penfield_table(path, revision):
     if not path.is_file():
         raise DatasheetError(f"{path}: missing")
     figures = {}
@@ -210,15 +255,17 @@ def fill(text, tables, path):
 
 
 def tables_of(cell, revision):
-    return {
+    tables = {
         "sizes": sizes_table(cell, revision),
         "area": area_table(cell, revision),
         "capacitance": capacitance_table(cell, revision),
         "delay": delay_table(cell, revision),
-        "leakage": leakage_table(revision),
-        "stack": stack_table(revision),
-        "penfield": penfield_table(revision),
+        "leakage": leakage_table(cell, revision),
+        "stack": stack_table(cell, revision),
     }
+    if penfield_path(cell) is not None:
+        tables["penfield"] = penfield_table(penfield_path(cell), revision)
+    return tables
 
 
 def main(argv=None):

@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from choxstack import datasheet
 from choxstack.datasheet import DatasheetError, fill, markdown
+from choxstack.study import stack
 
 FRAME = "# cell\n\n<!-- table one -->\nold\n<!-- end table -->\n\ntext\n\n<!-- table two -->\n<!-- end table -->\n"
 
@@ -32,3 +35,190 @@ def test_lef_without_size_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     with pytest.raises(DatasheetError, match="no SIZE"):
         datasheet.area_table("nokit_cell", "0000000")
+
+
+# STUDY TABLES
+
+CASES = Path(__file__).parent / "cases" / "leakage"
+STAND_IN = CASES / "chox_and4b.spice"
+AND4A_CASE = CASES / "chox_and4a.spice"
+SINGLES = {"nfet_w0.9_l0.5": 3.0, "pfet_w1.26_l0.5": 0.01, "nfet_w0.8_l0.5": 2.5, "pfet_w1.7_l0.5": 0.02,
+           "pfet_w0.92_l0.5": 0.0085, "nfet_w0.82_l0.5": 3.6, "nfet_w0.97_l0.5": 3.8}
+
+
+@pytest.fixture()
+def study(tmp_path, monkeypatch):
+    folder = tmp_path / "build" / "study"
+    folder.mkdir(parents=True)
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    monkeypatch.setattr(datasheet, "STUDY", folder)
+    monkeypatch.setattr(stack, "measure_singles",
+                        lambda cell, corner, singles, *arguments: {single.label: SINGLES[single.label]
+                                                                   for single in singles})
+    return folder
+
+
+def and4a_tables(folder):
+    text = (CASES / "clean.txt").read_text()
+    (folder / "leakage_chox_and4a_ff.txt").write_text(text)
+    typical = text.replace("corner ff\nvdd_v 3.6\ntemp_c 0", "corner tt\nvdd_v 3.3\ntemp_c 25", 1)
+    (folder / "leakage_chox_and4a_tt.txt").write_text(typical.replace(" 3.6", " 3.3"))
+
+
+def and4b_tables(folder):
+    for corner in ("tt", "ff"):
+        (folder / f"leakage_chox_and4b_{corner}.txt").write_text((CASES / f"chox_and4b_{corner}.txt").read_text())
+
+
+def table_lines(text):
+    return [line for line in text.splitlines() if line.startswith("|")]
+
+
+@pytest.mark.xfail(strict=True, reason="the datasheet prints the power column of the file, and the tt case keeps "
+                                       "the ff powers, so 0.09148 pA shows 0.3293 pW and not 0.3019 pW")
+def test_leakage_table_of_chox_and4a(study):
+    and4a_tables(study)
+    text = datasheet.leakage_table("chox_and4a", "abc1234")
+    lines = table_lines(text)
+    assert lines[0] == "| ABCD | I tt (pA) | P tt (pW) | I ff (pA) | P ff (pW) |  |"
+    assert len(lines) == 18
+    assert lines[2] == "| 0000 | 0.09148 | 0.3019 | 0.09148 | 0.3293 | sleep |"
+    assert lines[-1].endswith("|  |")
+    assert text.endswith("Made by `make datasheet` from build/study/leakage_chox_and4a_tt.txt, "
+                         "build/study/leakage_chox_and4a_ff.txt at commit abc1234.")
+
+
+def test_leakage_table_of_chox_and4a_prints_the_file_power(study):
+    and4a_tables(study)
+    text = datasheet.leakage_table("chox_and4a", "abc1234")
+    lines = table_lines(text)
+    assert lines[0] == "| ABCD | I tt (pA) | P tt (pW) | I ff (pA) | P ff (pW) |  |"
+    assert len(lines) == 18
+    assert lines[2] == "| 0000 | 0.09148 | 0.3293 | 0.09148 | 0.3293 | sleep |"
+    assert [line for line in lines if "sleep" in line] == [lines[2]]
+    assert text.endswith("Made by `make datasheet` from build/study/leakage_chox_and4a_tt.txt, "
+                         "build/study/leakage_chox_and4a_ff.txt at commit abc1234.")
+
+
+def test_leakage_table_of_chox_and4b(study):
+    and4b_tables(study)
+    lines = table_lines(datasheet.leakage_table("chox_and4b", "abc1234"))
+    assert len(lines) == 18
+    assert lines[2] == "| 0000 | 0.9954 | 3.285 | 0.5518 | 1.987 | sleep |"
+    assert [line for line in lines if "sleep" in line] == [lines[2]]
+
+
+def test_leakage_table_without_its_file_fails(study):
+    and4b_tables(study)
+    (study / "leakage_chox_and4b_ff.txt").unlink()
+    with pytest.raises(DatasheetError, match=r"leakage_chox_and4b_ff\.txt: file not found"):
+        datasheet.leakage_table("chox_and4b", "abc1234")
+
+
+def test_leakage_table_of_another_cell_fails(study):
+    and4a_tables(study)
+    for corner in ("tt", "ff"):
+        (study / f"leakage_chox_and4a_{corner}.txt").rename(study / f"leakage_chox_and4b_{corner}.txt")
+    with pytest.raises(DatasheetError, match=r"leakage_chox_and4b_tt\.txt: table of chox_and4a, not chox_and4b"):
+        datasheet.leakage_table("chox_and4b", "abc1234")
+
+
+def test_leakage_table_with_a_row_missing_at_ff_fails(study):
+    and4b_tables(study)
+    path = study / "leakage_chox_and4b_ff.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("0110 ")))
+    with pytest.raises(DatasheetError, match=r"leakage_chox_and4b_ff\.txt: no row 0110"):
+        datasheet.leakage_table("chox_and4b", "abc1234")
+
+
+def test_stack_table_of_chox_and4a(study):
+    and4a_tables(study)
+    stack.write_reports("chox_and4a", study, study / "runs", AND4A_CASE)
+    lines = table_lines(datasheet.stack_table("chox_and4a", "abc1234"))
+    assert lines[0] == "| ABCD | cell tt | nand NMOS stack tt | cell ff | nand NMOS stack ff |"
+    assert [line.split()[1] for line in lines[2:]] == ["0000", "0001", "0111", "1110"]
+    # 0.0887 pA through the D device over four 3.8 pA singles
+    assert lines[2].split("|")[5].strip() == f"{0.0887 / 15.2:.3g}"
+
+
+def test_stack_table_of_chox_and4b(study):
+    and4b_tables(study)
+    stack.write_reports("chox_and4b", study, study / "runs", STAND_IN)
+    text = datasheet.stack_table("chox_and4b", "abc1234")
+    lines = table_lines(text)
+    assert lines[0] == ("| ABCD | cell tt | n1 NMOS stack tt | n2 NMOS stack tt | X PMOS stack tt | cell ff "
+                        "| n1 NMOS stack ff | n2 NMOS stack ff | X PMOS stack ff |")
+    assert len(lines) == 6
+    fields = [field.strip() for field in lines[2].split("|")[1:-1]]
+    assert fields[0] == "0000"
+    assert fields[4] == f"{0.00139003 / 0.08:.3g}"
+    assert fields[8] == f"{0.000324694 / 0.08:.3g}"
+    assert "build/study/stack_chox_and4b_tt.txt, build/study/stack_chox_and4b_ff.txt" in text
+
+
+@pytest.mark.parametrize("corner, edit, problem", [
+    ("tt", lambda text: text.replace(" nfet_n1_factor ", " nfet_n1_ratio "),
+     r"stack_chox_and4b_tt\.txt: factor columns of nfet_n2 pfet_X, stacks nfet_n1 nfet_n2 pfet_X"),
+    ("ff", lambda text: text.replace("\npfet_X VPWR", "\npfet_Y VPWR"),
+     r"stack_chox_and4b_ff\.txt: factor columns of nfet_n1 nfet_n2 pfet_X, stacks nfet_n1 nfet_n2 pfet_Y"),
+    ("tt", lambda text: text.replace("stack rail output devices\n", ""),
+     r"stack_chox_and4b_tt\.txt: no stack rail output devices list"),
+    ("tt", lambda text: text.replace("_factor", "_ratio").replace("cell_ratio", "cell_factor"),
+     r"stack_chox_and4b_tt\.txt: no column nfet_OUTPUT_factor or pfet_OUTPUT_factor"),
+    ("ff", lambda text: text.replace("pfet_X", "pfet_Y"), r"have different stacks"),
+    ("ff", lambda text: text.replace("\n0111 ", "\n0112 "), r"stack_chox_and4b_ff\.txt: no vector 0111"),
+    ("tt", lambda text: text.replace("\n1110 ", "\n1110x "), r"stack_chox_and4b_tt\.txt: no vector 1110"),
+    ("tt", lambda text: text.replace("\n0001 ", "\n0001 0 "), r"stack_chox_and4b_tt\.txt: line '0001 0 .* has 15"),
+    ("tt", lambda text: "", r"stack_chox_and4b_tt\.txt: no vector table"),
+])
+def test_garbled_stack_report_fails(study, corner, edit, problem):
+    and4b_tables(study)
+    stack.write_reports("chox_and4b", study, study / "runs", STAND_IN)
+    path = study / f"stack_chox_and4b_{corner}.txt"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(DatasheetError, match=problem):
+        datasheet.stack_table("chox_and4b", "abc1234")
+
+
+def test_stack_report_with_a_factor_that_is_not_a_number_fails(study):
+    and4b_tables(study)
+    stack.write_reports("chox_and4b", study, study / "runs", STAND_IN)
+    path = study / "stack_chox_and4b_ff.txt"
+    lines = path.read_text().splitlines()
+    row = next(number for number, line in enumerate(lines) if line.startswith("0001 "))
+    fields = lines[row].split()
+    fields[3] = "nan?"
+    lines[row] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError, match=r"stack_chox_and4b_ff\.txt: cell_factor 'nan\?' of 0001 is not a number"):
+        datasheet.stack_table("chox_and4b", "abc1234")
+
+
+def test_stack_table_without_its_report_fails(study):
+    with pytest.raises(DatasheetError, match=r"stack_chox_and4b_tt\.txt: missing"):
+        datasheet.stack_table("chox_and4b", "abc1234")
+
+
+# PENFIELD-RUBENSTEIN
+
+def test_penfield_estimate_belongs_to_chox_and4a_only(study):
+    assert datasheet.penfield_path("chox_and4a") == study / "penfield_tt.txt"
+    assert datasheet.penfield_path("chox_and4b") is None
+
+
+@pytest.fixture()
+def other_tables(monkeypatch):
+    for name in ("sizes_table", "area_table", "capacitance_table", "delay_table", "leakage_table", "stack_table"):
+        monkeypatch.setattr(datasheet, name, lambda cell, revision, name=name: f"{name} of {cell}")
+
+
+def test_tables_of_chox_and4b_have_no_penfield(study, other_tables):
+    tables = datasheet.tables_of("chox_and4b", "abc1234")
+    assert sorted(tables) == ["area", "capacitance", "delay", "leakage", "sizes", "stack"]
+    assert tables["stack"] == "stack_table of chox_and4b"
+
+
+def test_tables_of_chox_and4a_need_the_penfield_file(study, other_tables):
+    with pytest.raises(DatasheetError, match=r"build/study/penfield_tt\.txt: missing"):
+        datasheet.tables_of("chox_and4a", "abc1234")

@@ -7,27 +7,17 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from choxstack import cdl, spice
+from choxstack import spice
+from choxstack.study import topology
+from choxstack.study.topology import INPUTS, OUTPUT, PORTS
 
 ROOT = spice.ROOT
-CELL = "chox_and4a"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+CELL = "chox_and4a"  # when the command names none
+EXTRACTED = ROOT / "build" / "extracted"
 STUDY = ROOT / "build" / "study"
 RUNS = ROOT / "build" / "runs"
 SUPPLY = "3v3"
 CORNERS = ("tt", "ff")
-
-PORTS = ("A", "B", "C", "D", "X", "VPWR", "VGND")
-INPUTS = PORTS[:4]
-OUTPUT = "X"
-STACK_OUTPUT = "nand"
-INTERNAL = ("nand", "s1", "s2", "s3")
-PROBED = INTERNAL + (OUTPUT,)  # printed with the inputs
-MODELS = {
-    "sky130_fd_pr__nfet_g5v0d10v5": "nfet",
-    "sky130_fd_pr__pfet_g5v0d10v5": "pfet",
-}
-GEOMETRY = ("ad", "as", "pd", "ps")
 VECTORS = list(itertools.product((0, 1), repeat=len(INPUTS)))
 
 RAIL_SHARE = 0.1  # of VDD, the farthest an input may sit from its rail
@@ -36,12 +26,9 @@ ABSOLUTE_TOLERANCE_PA = 0.01
 
 SLEEP = "sleep"
 UNMARKED = "-"
-COLUMNS = (
-    "vector", "i_vpwr_pa", "p_static_pw", "i_top_pa",
-    *[f"v_{pin.lower()}_v" for pin in INPUTS],
-    *[f"v_{node.lower()}_v" for node in PROBED],
-    "mark",
-)
+LEADING = ("vector", "i_vpwr_pa", "p_static_pw")
+STACK_COLUMN = re.compile(r"i_((?:nfet|pfet)_\S+)_pa")
+NODE_COLUMN = re.compile(r"v_(\S+)_v")
 
 
 class LeakageError(Exception):
@@ -53,65 +40,34 @@ class Row:
     key: str  # input levels, A first
     current: float  # pA
     power: float  # pW
-    top: float  # pA, channel current of the stack's top NMOS
+    stacks: dict  # stack name: pA through its position nearest the output
     voltages: dict  # node: V
     mark: str
 
 
 @dataclass(frozen=True)
 class Table:
+    cell: str
     corner: str
     vdd: float
     temp: float
+    stacks: tuple  # stack names, in column order
+    nodes: tuple  # internal nodes, in column order
     rows: dict  # key: Row
     source: str
 
 
 # NETLIST
 
-def kind(device):
-    return MODELS[device.model]
+def netlist_path(cell):
+    return EXTRACTED / f"{cell}.spice"
 
 
-def geometry(device):
-    values = (device.drain_area, device.source_area, device.drain_perimeter, device.source_perimeter)
-    return tuple((key, value) for key, value in zip(GEOMETRY, values) if value is not None)
-
-
-def read_netlist(path=NETLIST):
-    path = Path(path)
+def read_netlist(path, cell):
     try:
-        cell = cdl.read_netlist(path, CELL)
-    except cdl.CdlError as error:
+        return topology.read_slice(path, cell)
+    except topology.TopologyError as error:
         raise LeakageError(str(error)) from None
-    if cell.ports != PORTS:
-        raise LeakageError(f"{path}:{cell.line}: subcircuit is not {CELL} {' '.join(PORTS)}")
-    for device in cell.devices:
-        if device.model not in MODELS:
-            raise LeakageError(f"{path}:{device.line}: {device.name} is a {device.model}, "
-                               f"not a thick-oxide FET of the kit")
-
-    devices = cell.devices
-    nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.body)}
-    unknown = sorted(nets - set(PORTS) - set(INTERNAL))
-    if unknown:
-        raise LeakageError(f"{path}: devices on nets {', '.join(unknown)}, which the study does not probe")
-    top_device(devices, path)
-    return devices
-
-
-def stack_devices(devices, source="netlist"):
-    stack = [device for device in devices if kind(device) == "nfet" and device.gate in INPUTS]
-    if sorted(device.gate for device in stack) != sorted(INPUTS):
-        raise LeakageError(f"{source}: the NAND4 stack is not one NMOS per input")
-    return stack
-
-
-def top_device(devices, source="netlist"):
-    top = [device for device in stack_devices(devices, source) if STACK_OUTPUT in (device.drain, device.source)]
-    if len(top) != 1:
-        raise LeakageError(f"{source}: {len(top)} stack NMOS reach {STACK_OUTPUT}, not one")
-    return top[0]
 
 
 def channel_current(instance, device):
@@ -119,6 +75,55 @@ def channel_current(instance, device):
     # after the model. ngspice gives that instance's channel current as a
     # magnitude, so the netlist's choice of drain does not change the figure.
     return f"@m.{instance}.{device.name.lower()}.m{device.model}[id]"
+
+
+def nearest_current(instance, stack):
+    return " + ".join(channel_current(instance, device) for device in stack.nearest)
+
+
+# COLUMNS
+
+def probed(nodes):
+    return (*INPUTS, *nodes, OUTPUT)
+
+
+def stack_column(name):
+    return f"i_{name}_pa"
+
+
+def node_column(node):
+    return f"v_{node.lower() if node in PORTS else node}_v"
+
+
+def columns(stacks, nodes):
+    return (*LEADING, *[stack_column(name) for name in stacks], *[node_column(node) for node in probed(nodes)],
+            "mark")
+
+
+def read_columns(path, line):
+    fields = line.split()
+    inputs = [node_column(pin) for pin in INPUTS]
+    tail = [node_column(OUTPUT), "mark"]
+    problem = LeakageError(f"{path}:5: columns are not {' '.join(LEADING)}, i_STACK_pa for each stack, "
+                           f"{' '.join(inputs)}, v_NODE_v for each internal node, {' '.join(tail)}")
+    if tuple(fields[:len(LEADING)]) != LEADING or fields[-len(tail):] != tail:
+        raise problem
+    middle = fields[len(LEADING):-len(tail)]
+    if inputs[0] not in middle:
+        raise problem
+    start = middle.index(inputs[0])
+    if middle[start:start + len(inputs)] != inputs:
+        raise problem
+    stacks = [STACK_COLUMN.fullmatch(field) for field in middle[:start]]
+    nodes = [NODE_COLUMN.fullmatch(field) for field in middle[start + len(inputs):]]
+    if not stacks or None in stacks or None in nodes:
+        raise problem
+    stacks = tuple(match[1] for match in stacks)
+    nodes = tuple(match[1] for match in nodes)
+    spelled = [name.lower() for name in (*PORTS, *nodes)]
+    if len(set(stacks)) != len(stacks) or len(set(spelled)) != len(spelled):
+        raise LeakageError(f"{path}:5: a stack or node column is given twice")
+    return stacks, nodes
 
 
 # LEVELS
@@ -149,36 +154,45 @@ def _pin_node(pin):
     return f"in_{pin.lower()}"
 
 
-def step_names(step):
-    names = {"i_vpwr": f"step{step}_i_vpwr", "i_top": f"step{step}_i_top"}
-    names.update({pin: f"step{step}_v_{pin.lower()}" for pin in INPUTS})
-    names.update({node: f"step{step}_v_{node.lower()}" for node in PROBED})
+def _probe(node):
+    if node in INPUTS:
+        return _pin_node(node)
+    return "x" if node == OUTPUT else f"xcell.{node}"
+
+
+# Vectors are numbered rather than named after nets. Magic names an
+# unlabelled net like a_n12_34#, and the figure reader of spice.py takes
+# word characters and dots only.
+def step_names(step, stacks, nodes):
+    names = {"i_vpwr": f"step{step}_i_vpwr"}
+    names.update({("i", name): f"step{step}_i_stack{number}" for number, name in enumerate(stacks)})
+    names.update({("v", pin): f"step{step}_v_{pin.lower()}" for pin in INPUTS})
+    names.update({("v", node): f"step{step}_v_node{number}" for number, node in enumerate(nodes)})
+    names[("v", OUTPUT)] = f"step{step}_v_{OUTPUT.lower()}"
     return names
 
 
-def table_deck(corner, netlist, devices, options=None):
+def table_deck(corner, found, netlist, options=None):
     vdd = corner.vdd
-    top = top_device(devices, netlist)
     lines = [
-        spice.deck_header(f"{CELL} leakage at {corner.name}, {vdd:g} V, {corner.temp:g} C", corner, options),
+        spice.deck_header(f"{found.cell} leakage at {corner.name}, {vdd:g} V, {corner.temp:g} C", corner, options),
         f'.include "{netlist}"',
         "",
         "* CELL, SUPPLY AND INPUTS",
         f"Vpwr vpwr 0 {vdd:g}",
         *[f"V{pin.lower()} {_pin_node(pin)} 0 0" for pin in INPUTS],
-        f"Xcell {' '.join(_pin_node(pin) for pin in INPUTS)} x vpwr 0 {CELL}",
+        f"Xcell {' '.join(_pin_node(pin) for pin in INPUTS)} x vpwr 0 {found.cell}",
         "",
         ".control",
     ]
     for step, levels in enumerate(VECTORS):
-        names = step_names(step)
+        names = step_names(step, found.stack_names, found.nodes)
         lines += [f"alter v{pin.lower()} dc = {value * vdd:g}" for pin, value in zip(INPUTS, levels)]
         lines += [
             "op",
             f"let {names['i_vpwr']} = -i(vpwr)",
-            f"let {names['i_top']} = {channel_current('xcell', top)}",
-            *[f"let {names[pin]} = v({_pin_node(pin)})" for pin in INPUTS],
-            *[f"let {names[node]} = v({'x' if node == OUTPUT else f'xcell.{node}'})" for node in PROBED],
+            *[f"let {names[('i', stack.name)]} = {nearest_current('xcell', stack)}" for stack in found.stacks],
+            *[f"let {names[('v', node)]} = v({_probe(node)})" for node in probed(found.nodes)],
             spice.echo_figures({name: name for name in names.values()}),
             "destroy all",
         ]
@@ -186,43 +200,44 @@ def table_deck(corner, netlist, devices, options=None):
     return "\n".join(lines)
 
 
-def table_figures():
-    return [name for step in range(len(VECTORS)) for name in step_names(step).values()]
+def table_figures(stacks, nodes):
+    return [name for step in range(len(VECTORS)) for name in step_names(step, stacks, nodes).values()]
 
 
 def sleep_mark(key):
     return SLEEP if set(key) == {"0"} else UNMARKED
 
 
-def table_rows(figures, vdd, source):
+def table_rows(figures, stacks, nodes, vdd, source):
     rows = {}
     for step in range(len(VECTORS)):
-        names = step_names(step)
-        key = read_key([figures[names[pin]] for pin in INPUTS], vdd, f"{source}: step {step}")
+        names = step_names(step, stacks, nodes)
+        key = read_key([figures[names[("v", pin)]] for pin in INPUTS], vdd, f"{source}: step {step}")
         if key in rows:
             raise LeakageError(f"{source}: vector {key} read back twice, the inputs did not follow the steps")
         current = figures[names["i_vpwr"]] * 1e12
         if current <= 0:
             raise LeakageError(f"{source}: VPWR current {current:.4g} pA at {key} is not positive")
-        voltages = {pin: figures[names[pin]] for pin in INPUTS}
-        voltages.update({node: figures[names[node]] for node in PROBED})
+        voltages = {node: figures[names[("v", node)]] for node in probed(nodes)}
+        nearest = {name: figures[names[("i", name)]] * 1e12 for name in stacks}
         # Static power as in "Static Dissipation" of "Circuit
         # Characterization and Performance Estimation".
-        rows[key] = Row(key, current, current * vdd, figures[names["i_top"]] * 1e12, voltages, sleep_mark(key))
+        rows[key] = Row(key, current, current * vdd, nearest, voltages, sleep_mark(key))
     return rows
 
 
-def measure_table(corner, netlist=NETLIST, runs=RUNS, options=None):
-    netlist = Path(netlist)
-    devices = read_netlist(netlist)
-    run_dir = Path(runs) / f"leakage_{corner.name}"
-    deck = table_deck(corner, netlist.resolve(), devices, options)
+def measure_table(cell, corner, netlist=None, runs=RUNS, options=None):
+    netlist = Path(netlist or netlist_path(cell))
+    found = read_netlist(netlist, cell)
+    run_dir = Path(runs) / f"leakage_{cell}_{corner.name}"
+    deck = table_deck(corner, found, netlist.resolve(), options)
     try:
-        figures = spice.run(run_dir, deck, table_figures())
+        figures = spice.run(run_dir, deck, table_figures(found.stack_names, found.nodes))
     except spice.SpiceError as error:
         raise LeakageError(f"{corner.name}: {error}") from None
-    rows = table_rows(figures, corner.vdd, str(run_dir / "deck.spice"))
-    return Table(corner.name, corner.vdd, corner.temp, rows, str(run_dir / "deck.spice"))
+    source = str(run_dir / "deck.spice")
+    rows = table_rows(figures, found.stack_names, found.nodes, corner.vdd, source)
+    return Table(cell, corner.name, corner.vdd, corner.temp, found.stack_names, found.nodes, rows, source)
 
 
 # TABLE FILE
@@ -232,17 +247,18 @@ def _number(value):
 
 
 def format_table(table):
-    lines = [f"corner {table.corner}", f"vdd_v {table.vdd:g}", f"temp_c {table.temp:g}", " ".join(COLUMNS)]
+    lines = [f"cell {table.cell}", f"corner {table.corner}", f"vdd_v {table.vdd:g}", f"temp_c {table.temp:g}",
+             " ".join(columns(table.stacks, table.nodes))]
     for key in sorted(table.rows):
         row = table.rows[key]
-        values = [row.current, row.power, row.top, *[row.voltages[pin] for pin in INPUTS],
-                  *[row.voltages[node] for node in PROBED]]
+        values = [row.current, row.power, *[row.stacks[name] for name in table.stacks],
+                  *[row.voltages[node] for node in probed(table.nodes)]]
         lines.append(" ".join([key, *[_number(value) for value in values], row.mark]))
     return "\n".join(lines) + "\n"
 
 
-def table_path(corner_name, study=STUDY):
-    return Path(study) / f"leakage_{corner_name}.txt"
+def table_path(cell, corner_name, study=STUDY):
+    return Path(study) / f"leakage_{cell}_{corner_name}.txt"
 
 
 def _setting(path, number, line, name):
@@ -270,20 +286,21 @@ def read_table(path):
         raise LeakageError(f"{path}: file not found") from None
     except (OSError, UnicodeDecodeError) as error:
         raise LeakageError(f"{path}: unreadable ({error})") from None
-    if len(lines) < 4:
+    if len(lines) < 5:
         raise LeakageError(f"{path}: {len(lines)} lines, too short for a leakage table")
 
-    corner = _setting(path, 1, lines[0], "corner")
-    vdd = _float(path, 2, _setting(path, 2, lines[1], "vdd_v"))
-    temp = _float(path, 3, _setting(path, 3, lines[2], "temp_c"))
-    if tuple(lines[3].split()) != COLUMNS:
-        raise LeakageError(f"{path}:4: columns are not {' '.join(COLUMNS)}")
+    cell = _setting(path, 1, lines[0], "cell")
+    corner = _setting(path, 2, lines[1], "corner")
+    vdd = _float(path, 3, _setting(path, 3, lines[2], "vdd_v"))
+    temp = _float(path, 4, _setting(path, 4, lines[3], "temp_c"))
+    stacks, nodes = read_columns(path, lines[4])
+    width = len(columns(stacks, nodes))
 
     rows = {}
-    for number, line in enumerate(lines[4:], start=5):
+    for number, line in enumerate(lines[5:], start=6):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise LeakageError(f"{path}:{number}: {len(fields)} fields, not {len(COLUMNS)}: {line!r}")
+        if len(fields) != width:
+            raise LeakageError(f"{path}:{number}: {len(fields)} fields, not {width}: {line!r}")
         key, *numbers, mark = fields
         if not re.fullmatch(f"[01]{{{len(INPUTS)}}}", key):
             raise LeakageError(f"{path}:{number}: vector {key!r} is not {len(INPUTS)} levels of 0 or 1")
@@ -292,10 +309,11 @@ def read_table(path):
         if mark not in (SLEEP, UNMARKED):
             raise LeakageError(f"{path}:{number}: mark {mark!r} is neither {SLEEP} nor {UNMARKED}")
         values = [_float(path, number, text) for text in numbers]
-        current, power, top, *voltages = values
-        names = list(INPUTS) + list(PROBED)
-        rows[key] = Row(key, current, power, top, dict(zip(names, voltages)), mark)
-    return Table(corner, vdd, temp, rows, str(path))
+        current, power = values[:2]
+        nearest = dict(zip(stacks, values[2:2 + len(stacks)]))
+        voltages = dict(zip(probed(nodes), values[2 + len(stacks):]))
+        rows[key] = Row(key, current, power, nearest, voltages, mark)
+    return Table(cell, corner, vdd, temp, stacks, nodes, rows, str(path))
 
 
 # PER-VECTOR RERUN
@@ -309,10 +327,10 @@ def copy_names(copy):
 # Each vector has a copy of the cell with its own supply, so no operating
 # point starts from another vector's solution, and one ngspice process
 # serves all sixteen.
-def rerun_deck(corner, netlist, options=None):
+def rerun_deck(corner, cell, netlist, options=None):
     vdd = corner.vdd
     lines = [
-        spice.deck_header(f"{CELL} per-vector leakage at {corner.name}, {vdd:g} V, {corner.temp:g} C",
+        spice.deck_header(f"{cell} per-vector leakage at {corner.name}, {vdd:g} V, {corner.temp:g} C",
                           corner, options),
         f'.include "{netlist}"',
         "",
@@ -322,7 +340,7 @@ def rerun_deck(corner, netlist, options=None):
         nodes = [f"in{copy}_{pin.lower()}" for pin in INPUTS]
         lines += [f"Vpwr{copy} vpwr{copy} 0 {vdd:g}"]
         lines += [f"V{node} {node} 0 {value * vdd:g}" for node, value in zip(nodes, levels)]
-        lines += [f"Xcopy{copy} {' '.join(nodes)} x{copy} vpwr{copy} 0 {CELL}"]
+        lines += [f"Xcopy{copy} {' '.join(nodes)} x{copy} vpwr{copy} 0 {cell}"]
     lines += ["", ".control", "op"]
     for copy in range(len(VECTORS)):
         names = copy_names(copy)
@@ -349,12 +367,12 @@ def copy_currents(figures, vdd, source):
     return copies
 
 
-def measure_copies(corner, netlist=NETLIST, runs=RUNS, options=None):
-    netlist = Path(netlist)
-    read_netlist(netlist)
-    run_dir = Path(runs) / f"leakage_rerun_{corner.name}"
+def measure_copies(cell, corner, netlist=None, runs=RUNS, options=None):
+    netlist = Path(netlist or netlist_path(cell))
+    read_netlist(netlist, cell)
+    run_dir = Path(runs) / f"leakage_rerun_{cell}_{corner.name}"
     try:
-        figures = spice.run(run_dir, rerun_deck(corner, netlist.resolve(), options), rerun_figures())
+        figures = spice.run(run_dir, rerun_deck(corner, cell, netlist.resolve(), options), rerun_figures())
     except spice.SpiceError as error:
         raise LeakageError(f"{corner.name}: {error}") from None
     return copy_currents(figures, corner.vdd, str(run_dir / "deck.spice"))
@@ -394,12 +412,29 @@ def compare(table, copies):
     return problems
 
 
-def check_corner(corner, table_file, netlist=NETLIST, runs=RUNS, options=None):
+def layout_problems(table, found, what):
+    problems = []
+    if table.stacks != found.stack_names:
+        problems.append(f"{what}: {table.source} has the stacks {' '.join(table.stacks)}, "
+                        f"{found.source} has {' '.join(found.stack_names)}")
+    if table.nodes != found.nodes:
+        problems.append(f"{what}: {table.source} has the nodes {' '.join(table.nodes)}, "
+                        f"{found.source} has {' '.join(found.nodes)}")
+    return problems
+
+
+def check_corner(cell, corner, table_file, netlist=None, runs=RUNS, options=None):
     table = read_table(table_file)
+    if table.cell != cell:
+        return [f"{corner.name}: {table_file} is for {table.cell}, not {cell}"]
     if table.corner != corner.name or table.vdd != corner.vdd or table.temp != corner.temp:
         return [f"{corner.name}: {table_file} is for {table.corner}, {table.vdd:g} V, {table.temp:g} C, "
                 f"not {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"]
-    return compare(table, measure_copies(corner, netlist, runs, options))
+    netlist = Path(netlist or netlist_path(cell))
+    problems = layout_problems(table, read_netlist(netlist, cell), corner.name)
+    if problems:
+        return problems
+    return compare(table, measure_copies(cell, corner, netlist, runs, options))
 
 
 # COMMAND
@@ -420,39 +455,41 @@ def parallel(job, corners):
     return results, errors
 
 
-def write_tables(study=STUDY):
-    tables, errors = parallel(measure_table, _corners())
+def write_tables(cell, study=STUDY, netlist=None):
+    tables, errors = parallel(lambda corner: measure_table(cell, corner, netlist), _corners())
     if errors:
         raise LeakageError("\n".join(errors))
     Path(study).mkdir(parents=True, exist_ok=True)
     for table in tables:
         text = format_table(table)
-        table_path(table.corner, study).write_text(text)
+        table_path(cell, table.corner, study).write_text(text)
         print(text, end="")
 
 
-def check_tables(study=STUDY):
+def check_tables(cell, study=STUDY, netlist=None):
     corners = _corners()
-    results, errors = parallel(lambda corner: check_corner(corner, table_path(corner.name, study)), corners)
+    results, errors = parallel(
+        lambda corner: check_corner(cell, corner, table_path(cell, corner.name, study), netlist), corners)
     problems = errors + [problem for found in results for problem in found]
     if problems:
         for problem in problems:
             print(problem)
-        raise LeakageError(f"{len(problems)} problems in the leakage tables")
+        raise LeakageError(f"{len(problems)} problems in the {cell} leakage tables")
     names = " and ".join(corner.name for corner in corners)
-    print(f"leakage check: every row of the {names} tables agrees with its own copy, sleep mark on "
+    print(f"leakage check: every row of the {cell} {names} tables agrees with its own copy, sleep mark on "
           f"{vector_key(VECTORS[0])}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m choxstack.study.leakage")
+    parser.add_argument("cell", nargs="?", default=CELL, help=f"slice in build/extracted (default {CELL})")
     parser.add_argument("--check", action="store_true", help="rerun one copy per vector and compare")
     arguments = parser.parse_args(argv)
     try:
         if arguments.check:
-            check_tables()
+            check_tables(arguments.cell)
         else:
-            write_tables()
+            write_tables(arguments.cell)
     except (LeakageError, spice.SpiceError) as error:
         sys.exit(f"leakage: {error}")
 
