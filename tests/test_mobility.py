@@ -6,7 +6,7 @@ from choxstack import spice
 from choxstack.study import mobility
 
 ROOT = Path(__file__).resolve().parents[1]
-STUDY = ROOT / "build" / "study" / "sizing.txt"
+STUDY = ROOT / "build" / "study" / "sizing_chox_and4a.txt"
 NFET = mobility.NFET
 PFET = mobility.PFET
 

@@ -15,10 +15,9 @@ from choxstack.study import sizing
 from choxstack.study.sizing import Balanced, Evaluation, Limit, Sizing, SizingError, Start
 
 ROOT = Path(__file__).resolve().parents[1]
-STUDY = ROOT / "build" / "study" / "sizing.txt"
+TOPOLOGY = sizing.TOPOLOGIES["chox_and4a"]
+ROLES = TOPOLOGY.roles
 SCHEMATIC = ROOT / "cells" / "chox_and4a.cdl"
-LEF = ROOT / "lef" / "chox_and4a.lef"
-BENCH = ROOT / "benches" / "and4a.sp"
 CASES = Path(__file__).parent / "cases" / "sizing"
 SIGNOFF_CASES = Path(__file__).parent / "cases" / "signoff"
 ROWS = {"nmos": 1.3, "pmos": 1.7}
@@ -26,7 +25,7 @@ INPUTS = sizing.INPUTS
 FIGURES = {"r": 2.0, "k4_n": 0.36, "cg": 1.6}
 
 
-def read_study(path=STUDY):
+def read_study(path):
     if not path.is_file():
         pytest.fail(f"{path} missing, run make study")
     figures = {}
@@ -39,14 +38,9 @@ def read_study(path=STUDY):
     return figures
 
 
-@pytest.fixture(scope="module")
-def study():
-    return read_study()
-
-
 def figure(study, name):
     if name not in study:
-        pytest.fail(f"{STUDY} lacks {name}")
+        pytest.fail(f"the sizing study lacks {name}")
     return study[name]
 
 
@@ -83,39 +77,73 @@ def test_hundredths_up(width, rounded):
 
 def test_inverter_width_by_hand():
     # sqrt(0.36 * 1 um * 10 fF / (1.6 fF/um * (1 + 2))) = sqrt(0.75) um
-    assert sizing.inverter_width(1.0, 2.0, 0.36, 1.6, 10.0) == pytest.approx(math.sqrt(0.75))
+    assert sizing.second_stage_width(1.0, 2.0, 0.36, 1.0, 1.6, 10.0) == pytest.approx(math.sqrt(0.75))
+
+
+def test_nor2_width_by_hand():
+    # sqrt(0.64 * 1 um * 10 fF / (1.6 fF/um * (1 + 2 / 0.5))) = sqrt(0.8) um
+    assert sizing.second_stage_width(1.0, 2.0, 0.64, 0.5, 1.6, 10.0) == pytest.approx(math.sqrt(0.8))
 
 
 def test_start_widths_by_hand():
-    start = sizing.start_widths(1.0, FIGURES, ROWS)
-    assert start.inv_nmos == 0.87  # sqrt(0.75) = 0.866 up to the hundredth
-    assert start.inv_pmos == 1.7  # r times 0.87 is 1.74, held to one finger
-    assert start.nand4_pmos == pytest.approx(0.72)  # r k_4 W
+    start = sizing.start_widths(TOPOLOGY, 1.0, FIGURES, ROWS)
+    assert start.second_nmos == 0.87  # sqrt(0.75) = 0.866 up to the hundredth
+    assert start.second_pmos == 1.7  # r times 0.87 is 1.74, held to one finger
+    assert start.first_pmos == pytest.approx(0.72)  # r k_4 W
+
+
+def test_start_widths_of_b_by_hand():
+    figures = {"r": 2.0, "k2_n": 0.64, "k2_p": 0.5, "cg": 1.6}
+    start = sizing.start_widths(sizing.TOPOLOGIES["chox_and4b"], 0.5, figures, ROWS)
+    assert start.second_nmos == 0.64  # sqrt(0.4) = 0.632 up to the hundredth
+    assert start.second_pmos == 2.56  # r / k_2 = 4 times 0.64, two fingers of the 1.7 um row
+    assert start.first_pmos == pytest.approx(0.64)  # r k_2 W
+    assert sizing.start_widths(sizing.TOPOLOGIES["chox_and4b"], 1.0, figures, ROWS).second_pmos == 3.4
 
 
 def test_start_widths_stay_inside_their_rows():
-    narrow = sizing.start_widths(0.42, FIGURES, ROWS)
-    assert narrow.nand4_pmos == 0.42  # r k_4 W is 0.30
-    assert sizing.start_widths(0.5, {"r": 2.0, "k4_n": 0.36, "cg": 1.6}, {"nmos": 1.3, "pmos": 1.0}).inv_pmos == 1.0
+    narrow = sizing.start_widths(TOPOLOGY, 0.42, FIGURES, ROWS)
+    assert narrow.first_pmos == 0.42  # r k_4 W is 0.30
+    assert sizing.start_widths(TOPOLOGY, 0.5, FIGURES, {"nmos": 1.3, "pmos": 1.0}).second_pmos == 1.0
 
 
 @pytest.mark.parametrize("role, width, fails", [
     ("nand4_nmos", 1.30, False), ("nand4_nmos", 1.31, True),
     ("inv_pmos", 1.70, False), ("inv_pmos", 1.71, True),
-    ("nand4_pmos", 0.42, False), ("nand4_pmos", 0.41, True),
+    ("nand4_pmos", 0.42, False), ("nand4_pmos", 0.41, True), ("nand4_nmos", 0.41, True),
 ])
 def test_bounds_just_inside_and_just_past(role, width, fails):
     widths = {"nand4_nmos": 1.0, "nand4_pmos": 0.9, "inv_nmos": 0.8, "inv_pmos": 1.7}
     widths[role] = width
-    problems = sizing.out_of_bounds(Sizing(**widths), ROWS)
+    problems = sizing.out_of_bounds(TOPOLOGY, Sizing(*widths.values()), ROWS)
     assert bool(problems) == fails
     if fails:
         assert role in problems[0]
 
 
 def test_finger_counts_follow_the_rows():
-    counts = sizing.finger_counts(Sizing(1.3, 1.71, 0.8, 1.7), ROWS)
+    counts = sizing.finger_counts(TOPOLOGY, Sizing(1.3, 1.71, 0.8, 1.7), ROWS)
     assert counts == {"nand4_nmos": 1, "nand4_pmos": 2, "inv_nmos": 1, "inv_pmos": 1}
+
+
+@pytest.mark.parametrize("width, problem", [
+    (3.4, None), (3.41, "nor2_pmos 3.41 um takes 3 fingers of the 1.7 um row, not 2"),
+    (1.71, None), (1.7, "nor2_pmos 1.70 um takes 1 fingers of the 1.7 um row, not 2"),
+])
+def test_nor2_pmos_takes_exactly_two_fingers(width, problem):
+    topology = sizing.TOPOLOGIES["chox_and4b"]
+    problems = sizing.out_of_bounds(topology, Sizing(1.0, 1.0, 0.8, width), ROWS)
+    assert problems == ([problem] if problem else [])
+
+
+def test_standin_splits_fingers_as_the_layout(nand2):
+    schematic, extracted = nand2
+    topology = sizing.Topology("chox_and4a", "nand4", "inv", ("nand",), "k4_n", fingers=(("inv_pmos", 2),))
+    roles = sizing.device_roles(topology, schematic)
+    lines = sizing.standin_subckt(schematic, sizing.layout_load(schematic, extracted), roles, topology)
+    fingers = [line for line in lines if line.startswith("XMPX")]
+    assert [line.split()[0] for line in fingers] == ["XMPX_f0", "XMPX_f1"]
+    assert " w={inv_pmos/2} " in fingers[0] and " ad={0.25*inv_pmos/2} " in fingers[0]
 
 
 # LIMITS
@@ -240,7 +268,7 @@ def test_layout_load_with_capacitor_on_unknown_net_fails(tmp_path, nand2):
 
 def test_standin_scales_junctions_with_the_role_width(nand2):
     schematic, extracted = nand2
-    lines = sizing.standin_subckt(schematic, sizing.layout_load(schematic, extracted), sizing.device_roles(schematic))
+    lines = sizing.standin_subckt(schematic, sizing.layout_load(schematic, extracted), sizing.device_roles(TOPOLOGY, schematic), TOPOLOGY)
     assert lines[0] == ".subckt chox_and4a A B C D X VPWR VGND"
     assert ("XMNA s1 A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w={nand4_nmos} l=0.5 ad={0.25*nand4_nmos}"
             " as={0.3*nand4_nmos} pd={1.5*nand4_nmos} ps={1.6*nand4_nmos}") in lines
@@ -248,18 +276,24 @@ def test_standin_scales_junctions_with_the_role_width(nand2):
     assert lines[-1] == ".ends"
 
 
-def test_roles_and_bottom_input(nand2):
+def test_roles_by_hand(nand2):
     schematic = nand2[0]
-    assert sizing.device_roles(schematic) == {
+    assert sizing.device_roles(TOPOLOGY, schematic) == {
         "XMNA": "nand4_nmos", "XMNB": "nand4_nmos", "XMPA": "nand4_pmos", "XMNX": "inv_nmos", "XMPX": "inv_pmos"}
-    assert sizing.bottom_input(schematic) == "A"
 
 
 def test_roles_of_committed_cell_cover_every_device():
     schematic = read_cdl(SCHEMATIC)["chox_and4a"]
-    roles = sizing.device_roles(schematic)
+    roles = sizing.device_roles(TOPOLOGY, schematic)
     assert sorted(roles) == sorted(device.name for device in schematic.devices)
-    assert sizing.bottom_input(schematic) == "A"
+
+
+def test_roles_of_b_cover_every_device():
+    topology = sizing.TOPOLOGIES["chox_and4b"]
+    schematic = read_cdl(ROOT / "cells" / "chox_and4b.cdl")["chox_and4b"]
+    roles = sizing.device_roles(topology, schematic)
+    assert roles["XMNB"] == "nand2_nmos" and roles["XMPD"] == "nand2_pmos"
+    assert roles["XMNX1"] == "nor2_nmos" and roles["XMPX2"] == "nor2_pmos"
 
 
 def test_device_of_another_model_fails(tmp_path):
@@ -267,30 +301,30 @@ def test_device_of_another_model_fails(tmp_path):
     path.write_text((CASES / "nand2.cdl").read_text().replace(
         "XMNX X nand VGND VGND sky130_fd_pr__nfet_g5v0d10v5", "XMNX X nand VGND VGND nokit_nfet"))
     with pytest.raises(SizingError, match="XMNX is a nokit_nfet"):
-        sizing.device_roles(read_cdl(path)["chox_and4a"])
+        sizing.device_roles(TOPOLOGY, read_cdl(path)["chox_and4a"])
 
 
 def test_device_with_gate_on_stack_node_fails(tmp_path):
     path = tmp_path / "nokit.cdl"
     path.write_text((CASES / "nand2.cdl").read_text().replace("XMNX X nand VGND", "XMNX X s1 VGND"))
     with pytest.raises(SizingError, match="XMNX has its gate on s1"):
-        sizing.device_roles(read_cdl(path)["chox_and4a"])
+        sizing.device_roles(TOPOLOGY, read_cdl(path)["chox_and4a"])
 
 
 def test_cell_without_inverter_pmos_fails(tmp_path):
     path = tmp_path / "nokit.cdl"
     path.write_text((CASES / "nand2.cdl").read_text().replace("XMPX X nand VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.20 l=0.5\n", ""))
     with pytest.raises(SizingError, match="not every role"):
-        sizing.device_roles(read_cdl(path)["chox_and4a"])
+        sizing.device_roles(TOPOLOGY, read_cdl(path)["chox_and4a"])
 
 
 # DECKS
 
 def test_evaluate_deck_steps_through_each_sizing(nand2):
     schematic, extracted = nand2
-    lines = sizing.standin_subckt(schematic, sizing.layout_load(schematic, extracted), sizing.device_roles(schematic))
+    lines = sizing.standin_subckt(schematic, sizing.layout_load(schematic, extracted), sizing.device_roles(TOPOLOGY, schematic), TOPOLOGY)
     corner = spice.find_corner("3v3", "ss")
-    deck = sizing.evaluate_deck(corner, lines, [Sizing(1.0, 0.9, 0.8, 1.7), Sizing(1.1, 1.0, 0.85, 1.7)], "case")
+    deck = sizing.evaluate_deck(corner, TOPOLOGY, lines, [Sizing(1.0, 0.9, 0.8, 1.7), Sizing(1.1, 1.0, 0.85, 1.7)], "case")
     text = deck.splitlines()
     assert text[0] == "case at ss, 3 V, 125 C"
     assert ".param nand4_nmos=1.00 nand4_pmos=0.90 inv_nmos=0.80 inv_pmos=1.70" in text
@@ -309,18 +343,20 @@ def test_evaluate_deck_steps_through_each_sizing(nand2):
 
 def test_evaluate_deck_of_extracted_cell_sets_no_widths():
     corner = spice.find_corner("3v3", "tt")
-    deck = sizing.evaluate_deck(corner, ['.include "cell.spice"'], [None], "extracted")
+    deck = sizing.evaluate_deck(corner, TOPOLOGY, ['.include "cell.spice"'], [None], "extracted")
     assert "alterparam" not in deck and ".param" not in deck
     assert deck.count("tran 20p 11n 0 2p") == 1
 
 
 def test_balance_deck_updates_the_nand4_pmos(nand2):
     schematic, extracted = nand2
-    lines = sizing.standin_subckt(schematic, sizing.layout_load(schematic, extracted), sizing.device_roles(schematic))
+    lines = sizing.standin_subckt(schematic, sizing.layout_load(schematic, extracted), sizing.device_roles(TOPOLOGY, schematic), TOPOLOGY)
     corner = spice.find_corner("3v3", "ss")
     starts = [Start(1.0, 0.87, 1.7, 0.72), Start(1.1, 0.91, 1.7, 0.79)]
-    text = sizing.balance_deck(corner, lines, starts, "A", ROWS).splitlines()
+    text = sizing.balance_deck(corner, TOPOLOGY, lines, starts, ROWS).splitlines()
     assert "Xa in_a vpwr vpwr vpwr x_a vpwr 0 chox_and4a" in text
+    assert "meas tran rise_a trig v(in_a) val=1.5 rise=1 targ v(x_a) val=1.5 rise=1" in text
+    assert "let rise = vecmax(rises)" in text and "let fall = vecmax(falls)" in text
     assert [line for line in text if line.startswith("let pmos")] == ["let pmos = 0.72", "let pmos = 0.79"]
     assert text.count(f"while round < {sizing.ROUNDS}") == 2
     assert "alterparam nand4_pmos = $&const.pmos" in text
@@ -423,29 +459,29 @@ def converging(last_ratio, rounds=sizing.ROUNDS):
 
 
 def test_balance_converging_in_the_last_round_passes():
-    outcome = sizing.balance_outcome(Start(1.0, 0.8, 1.7, 0.72), converging(1.0099), ROWS)
+    outcome = sizing.balance_outcome(TOPOLOGY, Start(1.0, 0.8, 1.7, 0.72), converging(1.0099), ROWS)
     assert outcome.bound is None
     assert outcome.rounds == sizing.ROUNDS
-    assert outcome.nand4_pmos == pytest.approx(0.8 + 0.02 * (sizing.ROUNDS - 1))
+    assert outcome.first_pmos == pytest.approx(0.8 + 0.02 * (sizing.ROUNDS - 1))
 
 
 def test_balance_just_past_tolerance_after_the_last_round_fails():
     with pytest.raises(SizingError, match=f"did not converge in {sizing.ROUNDS} rounds: rise over fall 0.99"):
-        sizing.balance_outcome(Start(1.0, 0.8, 1.7, 0.72), converging(1.0101), ROWS)
+        sizing.balance_outcome(TOPOLOGY, Start(1.0, 0.8, 1.7, 0.72), converging(1.0101), ROWS)
 
 
 def test_balance_that_stops_early_unbalanced_fails():
     with pytest.raises(SizingError, match="printed 3 of 8 rounds"):
-        sizing.balance_outcome(Start(1.0, 0.8, 1.7, 0.72), converging(1.05, rounds=3), ROWS)
+        sizing.balance_outcome(TOPOLOGY, Start(1.0, 0.8, 1.7, 0.72), converging(1.05, rounds=3), ROWS)
 
 
 def test_balance_held_at_the_row_edge_is_out_of_bounds():
-    outcome = sizing.balance_outcome(Start(1.0, 0.8, 1.7, 0.72), [(1.7, 5e-10, 6e-10), (1.7, 5e-10, 6e-10)], ROWS)
-    assert "over one finger" in outcome.bound
+    outcome = sizing.balance_outcome(TOPOLOGY, Start(1.0, 0.8, 1.7, 0.72), [(1.7, 5e-10, 6e-10), (1.7, 5e-10, 6e-10)], ROWS)
+    assert outcome.bound == "nand4_pmos over 1.7 um, its bound"
 
 
 def test_balance_held_at_the_minimum_is_out_of_bounds():
-    outcome = sizing.balance_outcome(Start(0.42, 0.8, 1.7, 0.42), [(0.42, 6e-10, 5e-10), (0.42, 6e-10, 5e-10)], ROWS)
+    outcome = sizing.balance_outcome(TOPOLOGY, Start(0.42, 0.8, 1.7, 0.42), [(0.42, 6e-10, 5e-10), (0.42, 6e-10, 5e-10)], ROWS)
     assert "under 0.42" in outcome.bound
 
 
@@ -457,27 +493,27 @@ def test_balanced_sizing_rounds_the_pmos():
 
 def test_candidate_just_past_delay_limit_fails_naming_it():
     at = evaluations_at(tpd=0.5761)
-    problems = sizing.candidate_problems(balanced(), at, limits(), ROWS)
+    problems = sizing.candidate_problems(TOPOLOGY, balanced(), at, limits(), ROWS)
     assert [row for row, _ in problems] == ["and4a_delay", "and4a_delay"]  # tt and ss of 3.3 V
     assert "0.5761 ns over 0.576 ns" in problems[0][1]
-    assert sizing.candidate_problems(balanced(), evaluations_at(tpd=0.576), limits(), ROWS) == []
-    problems = sizing.candidate_problems(balanced(), evaluations_at(tpd=0.5, tpd_5v0=0.4321), limits(), ROWS)
+    assert sizing.candidate_problems(TOPOLOGY, balanced(), evaluations_at(tpd=0.576), limits(), ROWS) == []
+    problems = sizing.candidate_problems(TOPOLOGY, balanced(), evaluations_at(tpd=0.5, tpd_5v0=0.4321), limits(), ROWS)
     assert [text.split(":")[0] for _, text in problems] == ["and4a_delay at tt 5v0", "and4a_delay at ss 5v0"]
 
 
 def test_candidate_just_past_balance_limit_fails_naming_it():
-    problems = sizing.candidate_problems(balanced(), evaluations_at(ratio=1.2001), limits(), ROWS)
+    problems = sizing.candidate_problems(TOPOLOGY, balanced(), evaluations_at(ratio=1.2001), limits(), ROWS)
     assert [text.split(":")[0] for _, text in problems] == ["and4a_edge_balance at tt 3v3"]
-    assert sizing.candidate_problems(balanced(), evaluations_at(ratio=1.2), limits(), ROWS) == []
+    assert sizing.candidate_problems(TOPOLOGY, balanced(), evaluations_at(ratio=1.2), limits(), ROWS) == []
 
 
 def test_candidate_just_past_capacitance_limit_fails_naming_it():
-    problems = sizing.candidate_problems(balanced(), evaluations_at(cin=4.8001), limits(), ROWS)
+    problems = sizing.candidate_problems(TOPOLOGY, balanced(), evaluations_at(cin=4.8001), limits(), ROWS)
     assert {row for row, _ in problems} == {"and4a_input_capacitance"}
 
 
 def test_candidate_out_of_bounds_fails_first():
-    problems = sizing.candidate_problems(balanced(bound="nand4_pmos over one finger"), evaluations_at(), limits(), ROWS)
+    problems = sizing.candidate_problems(TOPOLOGY, balanced(bound="nand4_pmos over one finger"), evaluations_at(), limits(), ROWS)
     assert problems == [("bounds", "nand4_pmos over one finger")]
 
 
@@ -536,6 +572,7 @@ def test_bracket_and_fine_widths_by_hand():
 
 
 class FakeStudy:
+    topology = TOPOLOGY
     corners = {("3v3", "ss"): None}
     limits = []
     rows = ROWS
@@ -549,7 +586,7 @@ class FakeStudy:
                 for width in widths]
 
     def evaluate(self, key, sizings, tag, pool):
-        self.evaluated.append(sizings[0].nand4_nmos)
+        self.evaluated.append(sizings[0].first_nmos)
         return pool.submit(lambda: [Evaluation(arcs(0.3), 4.0)])
 
 
@@ -557,7 +594,7 @@ def test_search_takes_the_narrowest_hundredth_of_the_bracket():
     fake = FakeStudy(fast_from=0.955)
     with ThreadPoolExecutor(max_workers=1) as pool:
         chosen, _, candidates, evaluations = sizing.Study.search(fake, FIGURES, pool)
-    assert chosen.start.nand4_nmos == 0.96
+    assert chosen.start.first_nmos == 0.96
     assert (candidates, evaluations) == (len(sizing.COARSE_UM) + 9, 1)
     assert fake.evaluated == [0.96]
 
@@ -565,7 +602,7 @@ def test_search_takes_the_narrowest_hundredth_of_the_bracket():
 def test_search_with_no_fast_width_fails_naming_the_delay():
     fake = FakeStudy(fast_from=9.0)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        with pytest.raises(SizingError, match="no NAND4 NMOS width up to 1.30 um meets the delay limits; "
+        with pytest.raises(SizingError, match="no nand4_nmos width up to 1.30 um meets the delay limits; "
                                               "the nearest, 1.30 um, misses slow at 1.30"):
             sizing.Study.search(fake, FIGURES, pool)
 
@@ -574,7 +611,7 @@ def test_search_with_no_fast_width_fails_naming_the_delay():
 
 def test_report_lines_by_hand():
     limit = Limit("and4a_delay", "3v3", "ss", "tpd_ns", high=0.6, unit="ns")
-    fake = SimpleNamespace(limits=[limit], rows=ROWS, pitch=12, corners={("3v3", "ss"): None})
+    fake = SimpleNamespace(topology=TOPOLOGY, limits=[limit], rows=ROWS, pitch=12, corners={("3v3", "ss"): None})
     figures = {"idsat_n_ua_per_um": 300.0, "idsat_p_ua_per_um": 150.0, "r": 2.0, "cg_n_ff_per_um": 1.9,
                "cg_p_ff_per_um": 1.5, "cg": 1.6, "k2_n": 0.64, "k4_n": 0.36, "k2_p": 0.5}
     evaluation = Evaluation(arcs(0.5), 4.2)
@@ -600,29 +637,41 @@ def read_study_text(lines):
 
 # BUILT STUDY
 
-def test_fixed_point_committed_widths_equal_the_study(study):
-    schematic = read_cdl(SCHEMATIC)["chox_and4a"]
-    roles = sizing.device_roles(schematic)
+@pytest.fixture(scope="module", params=sorted(sizing.TOPOLOGIES))
+def built(request):
+    cell = request.param
+    return sizing.TOPOLOGIES[cell], read_study(ROOT / "build" / "study" / f"sizing_{cell}.txt")
+
+
+def test_fixed_point_committed_widths_equal_the_study(built):
+    topology, study = built
+    cell = topology.cell
+    schematic = read_cdl(topology.schematic)[cell]
+    roles = sizing.device_roles(topology, schematic)
     template = load_template()
     rows = {"nmos": template["lclayout"]["nmos_row_um"], "pmos": template["lclayout"]["pmos_row_um"]}
     for device in schematic.devices:
         role = roles[device.name]
-        assert device.w == pytest.approx(figure(study, f"chox_and4a.{role}_w_um"), abs=0.02 + 1e-9), device.name
+        assert device.w == pytest.approx(figure(study, f"{cell}.{role}_w_um"), abs=0.02 + 1e-9), device.name
         assert device.l == sizing.LENGTH_UM
         row = rows["pmos" if role.endswith("pmos") else "nmos"]
-        assert len(fingers(device.w, row)) == figure(study, f"chox_and4a.{role}_fingers") == 1, device.name
+        count = topology.finger_count(role)
+        assert len(fingers(device.w, row)) == figure(study, f"{cell}.{role}_fingers") == count, device.name
 
 
-def test_fixed_point_pitch_equals_template_and_lef(study):
+def test_fixed_point_pitch_equals_template_and_lef(built):
+    topology, study = built
     template = load_template()
-    pitch = figure(study, "chox_and4a.pitch_tracks")
-    assert pitch == template["pitch_tracks"]["chox_and4a"]
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", LEF.read_text(), re.MULTILINE)
+    pitch = figure(study, f"{topology.cell}.pitch_tracks")
+    assert pitch == template["pitch_tracks"][topology.cell]
+    lef = ROOT / "lef" / f"{topology.cell}.lef"
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef.read_text(), re.MULTILINE)
     assert size is not None
     assert float(size[1]) == pytest.approx(pitch * template["track_pitch_um"])
 
 
-def test_study_meets_every_limit_with_its_margin(study):
+def test_study_meets_every_limit_with_its_margin(built):
+    _, study = built
     margin = figure(study, "sizing.margin")
     assert margin == sizing.MARGIN
     for limit in limits():
@@ -630,19 +679,21 @@ def test_study_meets_every_limit_with_its_margin(study):
         assert limit.miss(figure(study, f"{stem}.predicted"), margin) is None, stem
 
 
-def test_study_balances_the_worst_arc(study):
+def test_study_balances_the_worst_arc(built):
+    topology, study = built
     assert abs(figure(study, "sizing.balance_rise_over_fall") - 1) <= sizing.BALANCE_TOLERANCE + 0.005
     assert figure(study, "sizing.rounds") <= sizing.ROUNDS
     stem = f"arc.{sizing.BALANCE[0]}_{sizing.BALANCE[1]}"
     delays = {(pin, edge): figure(study, f"{stem}.{pin.lower()}_{edge}.predicted_ns")
               for pin in INPUTS for edge in sizing.EDGES}
-    assert sizing.worst_arc(delays)[0][0] == "A"
+    assert sizing.worst_arc(delays)[0][0] in topology.balanced_pins
 
 
 @pytest.mark.parametrize("key", [("3v3", "ss"), ("3v3", "tt"), ("5v0", "ss"), ("5v0", "tt")])
-def test_predicted_delays_agree_with_the_extracted_cell(study, key):
+def test_predicted_delays_agree_with_the_extracted_cell(built, key):
     # At the fixed point the stand-in and the extraction differ in width by at
     # most 0.02 um, so every arc must agree to within 3 %.
+    _, study = built
     stem = f"arc.{key[0]}_{key[1]}"
     for pin in INPUTS:
         for edge in sizing.EDGES:
@@ -651,16 +702,34 @@ def test_predicted_delays_agree_with_the_extracted_cell(study, key):
             assert predicted == pytest.approx(extracted, rel=0.03), f"{stem} {pin} {edge}"
 
 
-def test_study_of_the_extraction_agrees_with_the_bench(study, tmp_path):
+def test_study_of_the_extraction_agrees_with_the_bench(built, tmp_path):
     # The specification's bench on the same extraction is the second simulation
     # of the figures that the study reads as extracted.
-    extracted = ROOT / "build" / "extracted" / "chox_and4a.spice"
-    if not extracted.is_file():
-        pytest.fail(f"{extracted} missing, run make study")
+    topology, study = built
+    if not topology.extracted.is_file():
+        pytest.fail(f"{topology.extracted} missing, run make study")
     corner = spice.find_corner("3v3", "ss")
-    title, *body = BENCH.read_text().splitlines()
-    deck = "\n".join([spice.deck_header(title, corner), f'.include "{extracted}"', f".param vdd={corner.vdd:g}", *body])
-    bench = spice.run(tmp_path / "bench_ss", deck, ["tpd_ns", "cin_ff", "rise_fall_ratio"])
-    assert figure(study, "figure.3v3_ss.tpd_ns.extracted") == pytest.approx(bench["tpd_ns"], rel=0.005)
-    assert figure(study, "figure.3v3_ss.cin_ff.extracted") == pytest.approx(bench["cin_ff"], rel=0.01)
-    assert figure(study, "figure.3v3_ss.rise_fall_ratio.extracted") == pytest.approx(bench["rise_fall_ratio"], rel=0.005)
+    bench = ROOT / "benches" / f"{topology.cell.removeprefix('chox_')}.sp"
+    title, *body = bench.read_text().splitlines()
+    deck = "\n".join([spice.deck_header(title, corner), f'.include "{topology.extracted}"',
+                      f".param vdd={corner.vdd:g}", *body])
+    figures = spice.run(tmp_path / "bench_ss", deck, ["tpd_ns", "cin_ff", "rise_fall_ratio"])
+    assert figure(study, "figure.3v3_ss.tpd_ns.extracted") == pytest.approx(figures["tpd_ns"], rel=0.005)
+    assert figure(study, "figure.3v3_ss.cin_ff.extracted") == pytest.approx(figures["cin_ff"], rel=0.01)
+    assert figure(study, "figure.3v3_ss.rise_fall_ratio.extracted") == pytest.approx(
+        figures["rise_fall_ratio"], rel=0.005)
+
+
+def test_balance_deck_of_b_takes_the_worst_of_a_and_b(nand2):
+    schematic, extracted = nand2
+    lines = sizing.standin_subckt(schematic, sizing.layout_load(schematic, extracted),
+                                  sizing.device_roles(TOPOLOGY, schematic), TOPOLOGY)
+    topology = sizing.TOPOLOGIES["chox_and4b"]
+    text = sizing.balance_deck(spice.find_corner("3v3", "ss"), topology, lines, [Start(0.6, 0.65, 2.8, 0.8)],
+                               ROWS).splitlines()
+    assert "Xa in_a vpwr vpwr vpwr x_a vpwr 0 chox_and4b" in text
+    assert "Xb vpwr in_b vpwr vpwr x_b vpwr 0 chox_and4b" in text
+    assert "compose rises values $&rise_a $&rise_b" in text
+    assert "compose falls values $&fall_a $&fall_b" in text
+    assert "alterparam nand2_pmos = $&const.pmos" in text
+    assert "if const.pmos > 1.7" in text

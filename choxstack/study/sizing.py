@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -14,23 +15,19 @@ from choxstack.study import mobility
 from choxstack.study.mobility import LENGTH_UM, LOAD_FF, NFET, PFET, RAMP_NS, SizingError
 
 ROOT = spice.ROOT
-CELL = "chox_and4a"
-BENCH = "and4a"
-SCHEMATIC = ROOT / "cells" / f"{CELL}.cdl"
-EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 RUNS = ROOT / "build" / "runs"
 
 INPUTS = ("A", "B", "C", "D")
 GROUND = "VGND"
-STAGE = "nand"  # NAND4 output, the inverter's input
-ROLES = ("nand4_nmos", "nand4_pmos", "inv_nmos", "inv_pmos")
 EDGES = ("rise", "fall")
 
 # Every limit is tightened by this share, for the change in wiring when the
 # cell is laid out again at the chosen widths.
 MARGIN = 0.04
+# Every variant is sized to A's rows, so that the comparison is fair.
+TARGETS = "and4a"
 ROWS = ("and4a_delay", "and4a_input_capacitance", "and4a_edge_balance")
-DELAY_ROWS = ("and4a_delay",)  # met by a wider NAND4 NMOS
+DELAY_ROWS = ("and4a_delay",)  # met by a wider first-stage NMOS
 MIN_WIDTH_UM = 0.42
 
 # The worst arc is balanced at the corner where the delay limit binds. At tt
@@ -49,6 +46,46 @@ EVALUATIONS = 4  # candidates simulated at every corner, narrowest first
 START_NS = 1.0
 HOLD_NS = 5.0  # from each input edge to the next edge or the end
 MAX_STEP_PS = 2.0
+
+
+@dataclass(frozen=True)
+class Topology:
+    cell: str
+    first: str  # gate names of the two stages
+    second: str
+    stage_nets: tuple  # first-stage outputs, the second stage's inputs
+    first_stack: str  # stack ratio of the first-stage NMOS
+    second_stack: str = None  # stack ratio of the second-stage PMOS, if in series
+    fingers: tuple = ()  # (role, fingers) past the default of one
+    balanced_pins: tuple = ("A",)  # inputs whose worst rise and worst fall are balanced
+
+    @property
+    def roles(self):
+        return (f"{self.first}_nmos", f"{self.first}_pmos", f"{self.second}_nmos", f"{self.second}_pmos")
+
+    @property
+    def schematic(self):
+        return ROOT / "cells" / f"{self.cell}.cdl"
+
+    @property
+    def extracted(self):
+        return ROOT / "build" / "extracted" / f"{self.cell}.spice"
+
+    def finger_count(self, role):
+        return dict(self.fingers).get(role, 1)
+
+
+# Every role has a fixed finger count, so the placement keeps its columns: A
+# one finger per device (five columns, 12 tracks), B two fingers for each
+# NOR2 PMOS (eight columns, 18 tracks). A's worst arc is A, the bottom of its
+# stack. In B the inputs of the first NAND2 contend: A falling is the slower
+# fall, and B rising the slower rise, because n1 also turns on the NOR2 PMOS at
+# VPWR, which has the discharged node p1 to charge.
+TOPOLOGIES = {
+    "chox_and4a": Topology("chox_and4a", "nand4", "inv", ("nand",), "k4_n"),
+    "chox_and4b": Topology("chox_and4b", "nand2", "nor2", ("n1", "n2"), "k2_n", "k2_p", (("nor2_pmos", 2),),
+                           ("A", "B")),
+}
 
 
 @dataclass(frozen=True)
@@ -80,38 +117,38 @@ class Limit:
 
 @dataclass(frozen=True)
 class Sizing:
-    nand4_nmos: float
-    nand4_pmos: float
-    inv_nmos: float
-    inv_pmos: float
+    first_nmos: float
+    first_pmos: float
+    second_nmos: float
+    second_pmos: float
 
-    def widths(self):
-        return {role: getattr(self, role) for role in ROLES}
+    def widths(self, roles):
+        return dict(zip(roles, (self.first_nmos, self.first_pmos, self.second_nmos, self.second_pmos)))
 
 
 @dataclass(frozen=True)
 class Start:
-    nand4_nmos: float
-    inv_nmos: float
-    inv_pmos: float
-    nand4_pmos: float  # r k_4 times the NAND4 NMOS, inside its row, before the balance
+    first_nmos: float
+    second_nmos: float
+    second_pmos: float
+    first_pmos: float  # r k times the first-stage NMOS, inside its bounds, before the balance
 
 
 @dataclass(frozen=True)
 class Balanced:
     start: Start
-    nand4_pmos: float  # um, as the last round left it
+    first_pmos: float  # um, as the last round left it
     rounds: int
     rise_ns: float  # of the balanced arc in the last round
     fall_ns: float
-    bound: str = None  # set where the balance needs a width past its row
+    bound: str = None  # set where the balance needs a width past its bounds
 
     @property
     def ratio(self):
         return self.rise_ns / self.fall_ns
 
     def sizing(self):
-        return Sizing(self.start.nand4_nmos, round(self.nand4_pmos, 2), self.start.inv_nmos, self.start.inv_pmos)
+        return Sizing(self.start.first_nmos, round(self.first_pmos, 2), self.start.second_nmos, self.start.second_pmos)
 
 
 @dataclass(frozen=True)
@@ -143,34 +180,47 @@ def hundredths_up(width):
     return math.ceil(round(width * 100, 6)) / 100
 
 
-def inverter_width(nand4_nmos, r, k4, cg_ff_per_um, load_ff=LOAD_FF):
-    # Equal stage efforts ("Method of Logical Effort"), with the NAND4 pull-down
-    # driving like one device of k_4 times its width: the inverter's effort
-    # Cload / (Cg (1 + r) Wn) equals the NAND4's Cg (1 + r) Wn / (Cg (1 + r) k_4 W).
-    return math.sqrt(k4 * nand4_nmos * load_ff / (cg_ff_per_um * (1 + r)))
+def second_stage_width(first_nmos, r, first_stack, second_stack, cg_ff_per_um, load_ff=LOAD_FF):
+    # Equal stage efforts ("Method of Logical Effort"). The first-stage pull-down
+    # drives like one device of k_first times its width, and the second stage,
+    # with its PMOS r / k_second times its NMOS, drives like an inverter of
+    # Wn = W2 and Wp = r W2: Cload / (Cg (1 + r) W2) equals
+    # Cg (1 + r / k_second) W2 / (Cg (1 + r) k_first W1). An inverter has k_second = 1.
+    return math.sqrt(first_stack * first_nmos * load_ff / (cg_ff_per_um * (1 + r / second_stack)))
 
 
-def start_widths(nand4_nmos, figures, rows):
-    r, k4 = figures["r"], figures["k4_n"]
-    inv_nmos = max(hundredths_up(inverter_width(nand4_nmos, r, k4, figures["cg"])), MIN_WIDTH_UM)
-    inv_pmos = min(max(hundredths_up(r * inv_nmos), MIN_WIDTH_UM), rows["pmos"])
-    nand4_pmos = min(max(r * k4 * nand4_nmos, MIN_WIDTH_UM), rows["pmos"])
-    return Start(nand4_nmos, inv_nmos, inv_pmos, nand4_pmos)
+def bound_of(topology, role, rows):
+    return rows["pmos" if role.endswith("pmos") else "nmos"] * topology.finger_count(role)
 
 
-def finger_counts(sizing, rows):
+def start_widths(topology, first_nmos, figures, rows):
+    r, first_stack = figures["r"], figures[topology.first_stack]
+    second_stack = figures[topology.second_stack] if topology.second_stack else 1.0
+    first_pmos_role, second_nmos_role, second_pmos_role = topology.roles[1:]
+    second_nmos = max(hundredths_up(
+        second_stage_width(first_nmos, r, first_stack, second_stack, figures["cg"])), MIN_WIDTH_UM)
+    second_nmos = min(second_nmos, bound_of(topology, second_nmos_role, rows))
+    second_pmos = min(max(hundredths_up(r * second_nmos / second_stack), MIN_WIDTH_UM),
+                      bound_of(topology, second_pmos_role, rows))
+    first_pmos = min(max(r * first_stack * first_nmos, MIN_WIDTH_UM), bound_of(topology, first_pmos_role, rows))
+    return Start(first_nmos, second_nmos, second_pmos, first_pmos)
+
+
+def finger_counts(topology, sizing, rows):
     return {role: len(fingers(width, rows["pmos" if role.endswith("pmos") else "nmos"]))
-            for role, width in sizing.widths().items()}
+            for role, width in sizing.widths(topology.roles).items()}
 
 
-def out_of_bounds(sizing, rows):
+def out_of_bounds(topology, sizing, rows):
     problems = []
-    for role, width in sizing.widths().items():
+    for role, width in sizing.widths(topology.roles).items():
         row = rows["pmos" if role.endswith("pmos") else "nmos"]
-        if width < MIN_WIDTH_UM:
-            problems.append(f"{role} {width:.2f} um under {MIN_WIDTH_UM} um")
-        if width > row:
-            problems.append(f"{role} {width:.2f} um over one finger of the {row} um row")
+        count = topology.finger_count(role)
+        if width < MIN_WIDTH_UM * count:
+            problems.append(f"{role} {width:.2f} um under {count} finger{'s' if count > 1 else ''} of {MIN_WIDTH_UM} um")
+        elif len(fingers(width, row)) != count:
+            problems.append(f"{role} {width:.2f} um takes {len(fingers(width, row))} fingers of the {row} um row, "
+                            f"not {count}")
     return problems
 
 
@@ -199,7 +249,7 @@ def read_limits(files=spice.LIMITS, rows=ROWS):
             if not spec.get("corners"):
                 raise SizingError(f"{path}: {row} names no corners")
             bench, _, figure = str(spec.get("figure", "")).partition(".")
-            if bench != BENCH or figure not in ("tpd_ns", "cin_ff", "rise_fall_ratio"):
+            if bench != TARGETS or figure not in ("tpd_ns", "cin_ff", "rise_fall_ratio"):
                 raise SizingError(f"{path}: {row} judges {spec.get('figure')}, which the study does not measure")
             for corner in spec["corners"]:
                 limits.append(Limit(row, supply, corner, figure, spec.get("min"), spec.get("max"), spec.get("unit", "")))
@@ -213,29 +263,23 @@ def corners_of(limits):
 
 # LAYOUT LOAD
 
-def device_roles(cell):
+def device_roles(topology, cell):
     roles = {}
+    first_nmos, first_pmos, second_nmos, second_pmos = topology.roles
     for device in cell.devices:
         if device.model not in (NFET, PFET):
             raise SizingError(f"{cell.name}: {device.name} is a {device.model}, not a 5 V device of the kit")
-        kind = "nmos" if device.model == NFET else "pmos"
+        nmos = device.model == NFET
         if device.gate in INPUTS:
-            roles[device.name] = f"nand4_{kind}"
-        elif device.gate == STAGE:
-            roles[device.name] = f"inv_{kind}"
+            roles[device.name] = first_nmos if nmos else first_pmos
+        elif device.gate in topology.stage_nets:
+            roles[device.name] = second_nmos if nmos else second_pmos
         else:
-            raise SizingError(f"{cell.name}: {device.name} has its gate on {device.gate}, neither an input nor {STAGE}")
-    if sorted(set(roles.values())) != sorted(ROLES):
+            raise SizingError(f"{cell.name}: {device.name} has its gate on {device.gate}, "
+                              f"neither an input nor {' or '.join(topology.stage_nets)}")
+    if sorted(set(roles.values())) != sorted(topology.roles):
         raise SizingError(f"{cell.name}: devices fill {', '.join(sorted(set(roles.values())))}, not every role")
     return roles
-
-
-def bottom_input(cell):
-    found = [device.gate for device in cell.devices
-             if device.model == NFET and device.gate in INPUTS and GROUND in (device.drain, device.source)]
-    if len(found) != 1:
-        raise SizingError(f"{cell.name}: {len(found)} stack NMOS on {GROUND}, not one")
-    return found[0]
 
 
 def layout_load(schematic, extracted):
@@ -272,16 +316,22 @@ def layout_load(schematic, extracted):
     return Load(junctions, list(extracted.capacitors))
 
 
-def standin_subckt(schematic, load, roles):
+def standin_subckt(schematic, load, roles, topology):
+    # A device of several fingers is drawn as that many equal devices, as the
+    # layout has it, because the models bin by the width of one finger.
     lines = [f".subckt {schematic.name} {' '.join(schematic.ports)}"]
     for device in schematic.devices:
         role = roles[device.name]
+        count = topology.finger_count(role)
+        width = role if count == 1 else f"{role}/{count}"
         area_d, area_s, perimeter_d, perimeter_s = load.junctions[device.name]
-        lines.append(
-            f"{device.name} {device.drain} {device.gate} {device.source} {device.body} {device.model}"
-            f" w={{{role}}} l={device.l:g}"
-            f" ad={{{area_d:.6g}*{role}}} as={{{area_s:.6g}*{role}}}"
-            f" pd={{{perimeter_d:.6g}*{role}}} ps={{{perimeter_s:.6g}*{role}}}")
+        for finger in range(count):
+            name = device.name if count == 1 else f"{device.name}_f{finger}"
+            lines.append(
+                f"{name} {device.drain} {device.gate} {device.source} {device.body} {device.model}"
+                f" w={{{width}}} l={device.l:g}"
+                f" ad={{{area_d:.6g}*{width}}} as={{{area_s:.6g}*{width}}}"
+                f" pd={{{perimeter_d:.6g}*{width}}} ps={{{perimeter_s:.6g}*{width}}}")
     lines += [f"{capacitor.name} {capacitor.ends[0]} {capacitor.ends[1]} {capacitor.value:.6g}"
               for capacitor in load.capacitors]
     lines.append(".ends")
@@ -304,8 +354,8 @@ def _alter(widths):
     return [f"alterparam {role} = {width:.2f}" for role, width in widths.items()]
 
 
-def _params(sizing):
-    return ".param " + " ".join(f"{role}={width:.2f}" for role, width in sizing.widths().items())
+def _params(widths):
+    return ".param " + " ".join(f"{role}={width:.2f}" for role, width in widths.items())
 
 
 def _delay_measure(name, source, target, edge, vdd):
@@ -318,7 +368,7 @@ def _instance(pin, cell, node):
     return f"X{pin.lower()} {' '.join(levels)} x_{pin.lower()} vpwr 0 {cell}"
 
 
-def evaluate_deck(corner, netlist_lines, sizings, title):
+def evaluate_deck(corner, topology, netlist_lines, sizings, title):
     """One instance per input, each driven by its own source, for every sizing in turn.
 
     sizings of [None] simulate netlist_lines as they are (the extracted cell).
@@ -328,16 +378,16 @@ def evaluate_deck(corner, netlist_lines, sizings, title):
     charged = START_NS + HOLD_NS - 0.1
     lines = [spice.deck_header(f"{title} at {corner.name}, {vdd:g} V, {corner.temp:g} C", corner)]
     if sizings[0] is not None:
-        lines.append(_params(sizings[0]))
+        lines.append(_params(sizings[0].widths(topology.roles)))
     lines += [*netlist_lines, "", "* SUPPLY, INPUTS AND LOADS", f"Vpwr vpwr 0 {vdd:g}"]
     for pin in INPUTS:
         node = f"in_{pin.lower()}"
-        lines += [f"V{pin.lower()} {node} 0 {_ramp(vdd)}", _instance(pin, CELL, node),
+        lines += [f"V{pin.lower()} {node} 0 {_ramp(vdd)}", _instance(pin, topology.cell, node),
                   f"Cload_{pin.lower()} x_{pin.lower()} 0 {LOAD_FF:g}f"]
     lines += ["", ".control"]
     for number, sizing in enumerate(sizings):
         if sizing is not None:
-            lines += [*_alter(sizing.widths()), "reset"]
+            lines += [*_alter(sizing.widths(topology.roles)), "reset"]
         names = {}
         lines.append(spice.transient(stop, MAX_STEP_PS))
         for pin in INPUTS:
@@ -354,50 +404,64 @@ def evaluate_deck(corner, netlist_lines, sizings, title):
     return "\n".join(lines)
 
 
-def balance_deck(corner, netlist_lines, starts, pin, rows):
-    """The worst arc alone, with the NAND4 PMOS set again each round until its rise and fall agree."""
+def balance_deck(corner, topology, netlist_lines, starts, rows):
+    """The contending inputs alone, with the first-stage PMOS set again each round until their
+    worst rise and worst fall agree."""
     vdd = corner.vdd
     stop = _stop_ns()
-    node = f"in_{pin.lower()}"
+    pins = topology.balanced_pins
     first = starts[0]
+    first_nmos, first_pmos, second_nmos, second_pmos = topology.roles
+    bound = bound_of(topology, first_pmos, rows)
     lines = [
-        spice.deck_header(f"{CELL} balance of input {pin} at {corner.name}, {vdd:g} V, {corner.temp:g} C", corner),
-        _params(Sizing(first.nand4_nmos, first.nand4_pmos, first.inv_nmos, first.inv_pmos)),
+        spice.deck_header(f"{topology.cell} balance of input {' and '.join(pins)} at {corner.name}, {vdd:g} V, "
+                          f"{corner.temp:g} C", corner),
+        _params(Sizing(first.first_nmos, first.first_pmos, first.second_nmos, first.second_pmos)
+                .widths(topology.roles)),
         *netlist_lines,
         "",
-        "* SUPPLY, INPUT AND LOAD",
+        "* SUPPLY, INPUTS AND LOADS",
         f"Vpwr vpwr 0 {vdd:g}",
-        f"V{pin.lower()} {node} 0 {_ramp(vdd)}",
-        _instance(pin, CELL, node),
-        f"Cload x_{pin.lower()} 0 {LOAD_FF:g}f",
-        "",
-        ".control",
     ]
-    tag = pin.lower()
+    for pin in pins:
+        tag = pin.lower()
+        lines += [f"V{tag} in_{tag} 0 {_ramp(vdd)}", _instance(pin, topology.cell, f"in_{tag}"),
+                  f"Cload_{tag} x_{tag} 0 {LOAD_FF:g}f"]
+    lines += ["", ".control"]
+    measures = []
+    for pin in pins:
+        tag = pin.lower()
+        measures += [_delay_measure(f"rise_{tag}", f"in_{tag}", f"x_{tag}", "rise", vdd),
+                     _delay_measure(f"fall_{tag}", f"in_{tag}", f"x_{tag}", "fall", vdd)]
+    measures += [
+        "compose rises values " + " ".join(f"$&rise_{pin.lower()}" for pin in pins),
+        "compose falls values " + " ".join(f"$&fall_{pin.lower()}" for pin in pins),
+        "let rise = vecmax(rises)",
+        "let fall = vecmax(falls)",
+    ]
     for number, start in enumerate(starts):
-        fixed = {"nand4_nmos": start.nand4_nmos, "inv_nmos": start.inv_nmos, "inv_pmos": start.inv_pmos}
+        fixed = {first_nmos: start.first_nmos, second_nmos: start.second_nmos, second_pmos: start.second_pmos}
         names = {f"b{number}_pmos_$&const.round": "const.pmos", f"b{number}_rise_$&const.round": "rise",
                  f"b{number}_fall_$&const.round": "fall", f"b{number}_end_ns_$&const.round": "end_ns"}
         lines += [
-            f"let pmos = {start.nand4_pmos:.6g}",
+            f"let pmos = {start.first_pmos:.6g}",
             "let round = 0",
             "let last_pmos = 0",
             "let last_error = 0",
             f"while round < {ROUNDS}",
             *_alter(fixed),
-            "alterparam nand4_pmos = $&const.pmos",
+            f"alterparam {first_pmos} = $&const.pmos",
             "reset",
             spice.transient(stop, MAX_STEP_PS),
-            _delay_measure("rise", f"in_{tag}", f"x_{tag}", "rise", vdd),
-            _delay_measure("fall", f"in_{tag}", f"x_{tag}", "fall", vdd),
+            *measures,
             "let end_ns = vecmax(time) * 1e9",
             spice.echo_figures(names),
             f"if abs(fall / rise - 1) le {BALANCE_TOLERANCE:g}",
             "break",
             "end",
-            # A slow fall is the NAND4 output rising through one PMOS. The
-            # first step scales the PMOS by fall over rise, and later steps
-            # are secants of ln(fall / rise) against ln(width).
+            # A slow fall is the first-stage output rising through one PMOS.
+            # The first step scales the PMOS by fall over rise, and later
+            # steps are secants of ln(fall / rise) against ln(width).
             "let error = ln(fall / rise)",
             "let next = const.pmos * fall / rise",
             "if const.round gt 0",
@@ -413,8 +477,8 @@ def balance_deck(corner, netlist_lines, starts, pin, rows):
             "let const.last_pmos = const.pmos",
             "let const.last_error = error",
             "let const.pmos = next",
-            f"if const.pmos > {rows['pmos']:g}",
-            f"let const.pmos = {rows['pmos']:g}",
+            f"if const.pmos > {bound:g}",
+            f"let const.pmos = {bound:g}",
             "end",
             f"if const.pmos < {MIN_WIDTH_UM:g}",
             f"let const.pmos = {MIN_WIDTH_UM:g}",
@@ -463,23 +527,25 @@ def balance_history(figures, number):
     return history
 
 
-def balance_outcome(start, history, rows, rounds=ROUNDS, tolerance=BALANCE_TOLERANCE):
+def balance_outcome(topology, start, history, rows, rounds=ROUNDS, tolerance=BALANCE_TOLERANCE):
     width, rise, fall = history[-1]
+    where = f"balance at {topology.roles[0]} {start.first_nmos:.2f} um"
     if rise <= 0 or fall <= 0:
-        raise SizingError(f"balance at NAND4 NMOS {start.nand4_nmos:.2f} um: delays {rise:g} and {fall:g} are not positive")
+        raise SizingError(f"{where}: delays {rise:g} and {fall:g} are not positive")
     ratio = rise / fall
     outcome = (start, width, len(history), rise * 1e9, fall * 1e9)
     if abs(fall / rise - 1) <= tolerance:
         return Balanced(*outcome)
     # A slow fall asks for a wider PMOS, and a slow rise for a narrower one.
-    if width >= rows["pmos"] and fall > rise:
-        return Balanced(*outcome, f"nand4_pmos over one finger of the {rows['pmos']} um row")
+    role = topology.roles[1]
+    bound = bound_of(topology, role, rows)
+    if width >= bound and fall > rise:
+        return Balanced(*outcome, f"{role} over {bound:g} um, its bound")
     if width <= MIN_WIDTH_UM and rise > fall:
-        return Balanced(*outcome, f"nand4_pmos under {MIN_WIDTH_UM} um")
+        return Balanced(*outcome, f"{role} under {MIN_WIDTH_UM} um")
     if len(history) < rounds:
-        raise SizingError(f"balance at NAND4 NMOS {start.nand4_nmos:.2f} um: printed {len(history)} of {rounds} rounds "
-                          f"and stopped unbalanced")
-    raise SizingError(f"balance at NAND4 NMOS {start.nand4_nmos:.2f} um did not converge in {rounds} rounds: "
+        raise SizingError(f"{where}: printed {len(history)} of {rounds} rounds and stopped unbalanced")
+    raise SizingError(f"{where} did not converge in {rounds} rounds: "
                       f"rise over fall {ratio:.4f} after the last, against 1 within {tolerance:.0%}")
 
 
@@ -504,11 +570,11 @@ def misses(evaluations, limits, margin=MARGIN):
     return found
 
 
-def candidate_problems(balanced, evaluations, limits, rows, margin=MARGIN):
+def candidate_problems(topology, balanced, evaluations, limits, rows, margin=MARGIN):
     """(row, text) for each limit missed; bounds come first, under the row 'bounds'."""
     if balanced.bound:
         return [("bounds", balanced.bound)]
-    bounds = [("bounds", problem) for problem in out_of_bounds(balanced.sizing(), rows)]
+    bounds = [("bounds", problem) for problem in out_of_bounds(topology, balanced.sizing(), rows)]
     return bounds + misses(evaluations, limits, margin)
 
 
@@ -533,7 +599,7 @@ def nearest_miss(results):
 def narrowest(candidates, problems_of, evaluations=EVALUATIONS):
     """Index of the narrowest candidate that meets every limit.
 
-    candidates holds (nand4_nmos, problems found early) in ascending width, and
+    candidates holds (first-stage NMOS width, problems found early) in ascending width, and
     problems_of(index) simulates one without early problems, at most
     evaluations times.
     """
@@ -541,7 +607,7 @@ def narrowest(candidates, problems_of, evaluations=EVALUATIONS):
     if not candidates:
         raise SizingError("no candidates to choose from")
     if widths != sorted(widths) or len(set(widths)) != len(widths):
-        raise SizingError("candidates are not in ascending NAND4 NMOS width")
+        raise SizingError("candidates are not in ascending first-stage NMOS width")
     tried = []
     spent = 0
     for index, (width, early) in enumerate(candidates):
@@ -555,7 +621,7 @@ def narrowest(candidates, problems_of, evaluations=EVALUATIONS):
         if not problems:
             return index
         tried.append((width, problems))
-    raise SizingError(f"no sizing from {widths[0]:.2f} to {widths[-1]:.2f} um of NAND4 NMOS meets every limit; "
+    raise SizingError(f"no sizing from {widths[0]:.2f} to {widths[-1]:.2f} um of first-stage NMOS meets every limit; "
                       + nearest_miss(tried))
 
 
@@ -571,83 +637,89 @@ def fine_widths(coarse, first):
 # RUNS
 
 class Study:
-    def __init__(self, schematic=SCHEMATIC, extracted=EXTRACTED, runs=RUNS, limits_files=spice.LIMITS):
+    def __init__(self, cell, schematic=None, extracted=None, runs=RUNS, limits_files=spice.LIMITS):
+        if cell not in TOPOLOGIES:
+            raise SizingError(f"no topology for {cell}; the study sizes {', '.join(TOPOLOGIES)}")
+        self.topology = topology = TOPOLOGIES[cell]
+        schematic = schematic or topology.schematic
+        extracted = extracted or topology.extracted
         try:
-            self.schematic = read_cdl(schematic)[CELL]
-            self.extracted = read_netlist(extracted, CELL)
+            self.schematic = read_cdl(schematic)[cell]
+            self.extracted = read_netlist(extracted, cell)
         except CdlError as error:
             raise SizingError(str(error)) from None
         self.extracted_path = Path(extracted).resolve()
-        self.runs = Path(runs)
+        self.runs = Path(runs) / f"sizing_{cell}"
         self.limits = read_limits(limits_files)
         self.corners = corners_of(self.limits)
-        self.roles = device_roles(self.schematic)
-        self.pin = bottom_input(self.schematic)
+        self.roles = device_roles(topology, self.schematic)
+        self.pins = topology.balanced_pins
         self.load = layout_load(self.schematic, self.extracted)
-        self.netlist = standin_subckt(self.schematic, self.load, self.roles)
+        self.netlist = standin_subckt(self.schematic, self.load, self.roles, topology)
         try:
             template = load_template()
             self.rows = {"nmos": template["lclayout"]["nmos_row_um"], "pmos": template["lclayout"]["pmos_row_um"]}
-            self.pitch = template["pitch_tracks"][CELL]
+            self.pitch = template["pitch_tracks"][cell]
         except (TemplateError, KeyError) as error:
             raise SizingError(f"tech/slice.toml: {error}") from None
 
     def balance(self, starts, tag):
         corner = self.corners[BALANCE]
-        figures = spice.run(self.runs / f"sizing_balance_{tag}",
-                            balance_deck(corner, self.netlist, starts, self.pin, self.rows))
-        return [balance_outcome(start, balance_history(figures, number), self.rows)
+        deck = balance_deck(corner, self.topology, self.netlist, starts, self.rows)
+        figures = spice.run(self.runs / f"balance_{tag}", deck)
+        return [balance_outcome(self.topology, start, balance_history(figures, number), self.rows)
                 for number, start in enumerate(starts)]
 
     def evaluate(self, key, sizings, tag, pool):
         corner = self.corners[key]
-        name = f"sizing_{tag}_{key[0]}_{key[1]}"
+        cell = self.topology.cell
+        name = f"{tag}_{key[0]}_{key[1]}"
         if sizings == [None]:
-            lines, title = [f'.include "{self.extracted_path}"'], f"{CELL} extracted"
+            lines, title = [f'.include "{self.extracted_path}"'], f"{cell} extracted"
         else:
-            lines, title = self.netlist, f"{CELL} sizings"
+            lines, title = self.netlist, f"{cell} sizings"
         return pool.submit(self._evaluate, corner, lines, sizings, title, name)
 
     def _evaluate(self, corner, lines, sizings, title, name):
-        figures = spice.run(self.runs / name, evaluate_deck(corner, lines, sizings, title))
+        figures = spice.run(self.runs / name, evaluate_deck(corner, self.topology, lines, sizings, title))
         return [evaluation(figures, number, corner.vdd) for number in range(len(sizings))]
 
     def balance_pass(self, widths, figures, tag):
-        starts = [start_widths(width, figures, self.rows) for width in widths]
+        starts = [start_widths(self.topology, width, figures, self.rows) for width in widths]
         return [(item, self.early_problems(item)) for item in self.balance(starts, tag)]
 
     def early_problems(self, item):
         """Misses that the balance run shows already, so the candidate needs no evaluation."""
         if item.bound:
             return [("bounds", item.bound)]
-        problems = [("bounds", problem) for problem in out_of_bounds(item.sizing(), self.rows)]
+        problems = [("bounds", problem) for problem in out_of_bounds(self.topology, item.sizing(), self.rows)]
         arc = max(item.rise_ns, item.fall_ns)
         for limit in self.limits:
             if limit.row in DELAY_ROWS and (limit.supply, limit.corner) == BALANCE:
                 problem = limit.miss(arc)
                 if problem:
-                    problems.append((limit.row, f"{problem}, input {self.pin} alone"))
+                    problems.append((limit.row, f"{problem}, input {' and '.join(self.pins)} alone"))
         return problems
 
     def search(self, figures, pool):
         coarse = self.balance_pass(list(COARSE_UM), figures, "coarse")
-        first = bracket([(item.start.nand4_nmos, problems) for item, problems in coarse])
+        first = bracket([(item.start.first_nmos, problems) for item, problems in coarse])
         if first is None:
-            raise SizingError(f"no NAND4 NMOS width up to {COARSE_UM[-1]:.2f} um meets the delay limits; "
-                              + nearest_miss([(item.start.nand4_nmos, problems) for item, problems in coarse]))
+            raise SizingError(f"no {self.topology.roles[0]} width up to {COARSE_UM[-1]:.2f} um meets the delay "
+                              "limits; " + nearest_miss([(item.start.first_nmos, problems) for item, problems in coarse]))
         widths = fine_widths(COARSE_UM, first)
         fine = self.balance_pass(widths, figures, "fine") if widths else []
-        candidates = sorted(coarse + fine, key=lambda result: result[0].start.nand4_nmos)
+        candidates = sorted(coarse + fine, key=lambda result: result[0].start.first_nmos)
         evaluated = {}
 
         def problems_of(index):
             item = candidates[index][0]
-            tag = f"{item.start.nand4_nmos:.2f}".replace(".", "p")
+            tag = f"{item.start.first_nmos:.2f}".replace(".", "p")
             futures = {key: self.evaluate(key, [item.sizing()], tag, pool) for key in self.corners}
             evaluated[index] = {key: future.result()[0] for key, future in futures.items()}
-            return candidate_problems(item, evaluated[index], self.limits, self.rows)
+            return candidate_problems(self.topology, item, evaluated[index], self.limits, self.rows)
 
-        index = narrowest([(item.start.nand4_nmos, problems) for item, problems in candidates], problems_of)
+        index = narrowest([(item.start.first_nmos, problems) for item, problems in candidates], problems_of)
         return candidates[index][0], evaluated[index], len(candidates), len(evaluated)
 
 
@@ -676,7 +748,7 @@ def report_lines(study, low, high, chosen, predicted, extracted, candidates, eva
         ("sizing.evaluations", evaluations),
         ("sizing.rounds", chosen.rounds),
         ("sizing.balance_rise_over_fall", chosen.ratio),
-        ("sizing.start.nand4_pmos_um", chosen.start.nand4_pmos),
+        (f"sizing.start.{study.topology.roles[1]}_um", chosen.start.first_pmos),
     ]
     for limit in study.limits:
         low_bound, high_bound = limit.bounds()
@@ -685,9 +757,11 @@ def report_lines(study, low, high, chosen, predicted, extracted, candidates, eva
             lines.append((f"{stem}.min", low_bound))
         if high_bound is not None:
             lines.append((f"{stem}.max", high_bound))
-    lines += [(f"{CELL}.{role}_w_um", width) for role, width in sizing.widths().items()]
-    lines += [(f"{CELL}.{role}_fingers", count) for role, count in finger_counts(sizing, study.rows).items()]
-    lines.append((f"{CELL}.pitch_tracks", study.pitch))
+    cell = study.topology.cell
+    lines += [(f"{cell}.{role}_w_um", width) for role, width in sizing.widths(study.topology.roles).items()]
+    lines += [(f"{cell}.{role}_fingers", count)
+              for role, count in finger_counts(study.topology, sizing, study.rows).items()]
+    lines.append((f"{cell}.pitch_tracks", study.pitch))
     for key in study.corners:
         stem = f"{key[0]}_{key[1]}"
         for pin in INPUTS:
@@ -701,12 +775,15 @@ def report_lines(study, low, high, chosen, predicted, extracted, candidates, eva
     return [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}" for name, value in lines]
 
 
-def main():
-    study = Study()
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m choxstack.study.sizing")
+    parser.add_argument("cell", choices=sorted(TOPOLOGIES))
+    arguments = parser.parse_args(argv)
+    study = Study(arguments.cell)
     workers = max(2, os.cpu_count() or 2)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        low_future = pool.submit(mobility.measure_mobility, "3v3", True)
-        high_future = pool.submit(mobility.measure_mobility, "5v0", False)
+        low_future = pool.submit(mobility.measure_mobility, "3v3", True, study.runs)
+        high_future = pool.submit(mobility.measure_mobility, "5v0", False, study.runs)
         extracted_futures = {key: study.evaluate(key, [None], "extracted", pool) for key in study.corners}
         low = low_future.result()
         low["cg"] = mobility.gate_capacitance(low["cg_n_ff_per_um"], low["cg_p_ff_per_um"], low["r"])
