@@ -1,15 +1,16 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := chox_and4a
+CELLS := chox_and4a chox_and4b
 CONFIG_3V3 := signoff/choxstack_3v3.toml
 CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
 
-LAYOUT_SOURCES := tech/slice.toml tech/lclayout_sky130_g5v0.py $(wildcard choxstack/layout/*.py choxstack/layout/*.tcl) choxstack/cdl.py
+LAYOUT_SOURCES := tech/slice.toml tech/lclayout_sky130_g5v0.py $(wildcard tech/*.placement.json choxstack/layout/*.py choxstack/layout/*.tcl) choxstack/cdl.py
 LIBS_3V3 := $(addprefix build/lib/,chox_tt_025C_3v30.lib chox_ss_125C_3v00.lib chox_ff_000C_3v60.lib)
 STUDY_SOURCES := choxstack/spice.py choxstack/cdl.py choxstack/study/mobility.py choxstack/study/sizing.py choxstack/layout/lcnetlist.py tech/slice.toml signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
-LEAKAGE_TABLES := build/study/leakage_tt.txt build/study/leakage_ff.txt
-STACK_REPORTS := build/study/stack_tt.txt build/study/stack_ff.txt
+LEAKAGE_TABLES := $(foreach cell,$(CELLS),build/study/leakage_$(cell)_tt.txt build/study/leakage_$(cell)_ff.txt)
+STACK_REPORTS := $(foreach cell,$(CELLS),build/study/stack_$(cell)_tt.txt build/study/stack_$(cell)_ff.txt)
+LEAKAGE_SOURCES := choxstack/study/leakage.py choxstack/study/topology.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 
 .PHONY: all library study 3v3 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) views test pytest rules signoff pending clean
 .DELETE_ON_ERROR:
@@ -66,27 +67,28 @@ views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) $(LIBS_3V3)
 	cp $(filter build/lib/%,$^) lib/
 
 # STUDY
-# Sizes chox_and4a on the load of its latest extraction; the CDL must hold the printed widths.
-build/study/sizing.txt: build/extracted/chox_and4a.spice cells/chox_and4a.cdl $(STUDY_SOURCES) $(VENV)/.installed
+# Sizes a cell on the load of its latest extraction; the CDL must hold the printed widths.
+build/study/sizing_%.txt: build/extracted/%.spice cells/%.cdl $(STUDY_SOURCES) $(VENV)/.installed
 	@mkdir -p $(dir $@)
-	$(PY) -m choxstack.study.sizing > $@.part
+	$(PY) -m choxstack.study.sizing $* > $@.part
 	cat $@.part
 	mv $@.part $@
 
-$(LEAKAGE_TABLES) &: build/extracted/chox_and4a.spice choxstack/study/leakage.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
-	$(PY) -m choxstack.study.leakage
+# Both corners of a cell come from one command.
+build/study/leakage_%_tt.txt build/study/leakage_%_ff.txt: build/extracted/%.spice $(LEAKAGE_SOURCES)
+	$(PY) -m choxstack.study.leakage $*
 
-$(STACK_REPORTS) &: $(LEAKAGE_TABLES) choxstack/study/stack.py
-	$(PY) -m choxstack.study.stack
+build/study/stack_%_tt.txt build/study/stack_%_ff.txt: build/study/leakage_%_tt.txt build/study/leakage_%_ff.txt build/extracted/%.spice choxstack/study/stack.py $(LEAKAGE_SOURCES)
+	$(PY) -m choxstack.study.stack $*
 
 build/study/penfield_tt.txt: build/extracted/chox_and4a.spice build/gds/chox_and4a.gds cells/chox_and4a.cdl choxstack/study/penfield.py choxstack/study/rc_extract.tcl choxstack/study/mobility.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 	$(PY) -m choxstack.study.penfield
 
 # Reruns each vector in a copy of its own and checks the table and its sleep mark.
 check-leakage: $(LEAKAGE_TABLES)
-	$(PY) -m choxstack.study.leakage --check
+	status=0; for cell in $(CELLS); do $(PY) -m choxstack.study.leakage $$cell --check || status=1; done; exit $$status
 
-study: build/study/sizing.txt $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt
+study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt
 
 # Rewrites the generated tables of each datasheet; run it on a committed tree, so the commit it names holds the sources.
 datasheet: library study

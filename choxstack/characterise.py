@@ -632,11 +632,16 @@ def characterise(cells, corners, options, grid=GRID, runs=None, prefix="characte
                  pdk_root=None):
     jobs = [(cell, corner) for corner in corners for cell in cells]
     workers = workers or default_workers(len(jobs))
+
+    def timed(cell, corner):
+        start = time.monotonic()
+        views = characterise_cell(cell, corner, options, grid, runs, prefix, None, pdk_root)
+        print(f"characterise: {cell.name} at {corner.corner.name}, {views.transients} transients "
+              f"in {time.monotonic() - start:.1f} s", flush=True)
+        return views
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [
-            pool.submit(characterise_cell, cell, corner, options, grid, runs, prefix, None, pdk_root)
-            for cell, corner in jobs
-        ]
+        futures = [pool.submit(timed, cell, corner) for cell, corner in jobs]
     views = {}
     errors = []
     for (cell, corner), future in zip(jobs, futures):

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the plan's design review (R1 to R12), the cases of its second review (S1 and S2), the miss of the first build (B1) and the findings of the review after it (T1 and T2). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
+This table follows the findings of the plan's design review (R1 to R12), the cases of its second review (S1 and S2), the miss of the first build (B1) and the findings of the review after it (T1, T2 and T5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -126,4 +126,9 @@ Miss of the first build and the review after it
      - high
      - The study reads both locked limits files and judges every candidate on the delay at tt and ss, the input capacitance and the D-input balance at tt, at 3.3 V and at 5 V, each limit tightened by 4 %.
      - tests/test_sizing.py reads the rows of both files. The bench run by hand on the resized extraction (`signoff sim` with the 5 V limits at the commit that resized it) gave 0.329 ns, balance 0.922 and 4.40 fF at tt 5.0 V and 0.414 ns at ss 4.5 V, inside every 5 V limit. The 5 V configuration itself is not built yet.
+   * - T5
+     - Variant B routed at the shared height only with lclayout's SMT placer, which calls its solver with no step limit, so CI could not bound its layout time by a count.
+     - medium
+     - chox_and4b is placed while drawing (`python -m choxstack.layout.generate chox_and4b --place`) and its placement committed in tech/chox_and4b.placement.json. CI only routes from a copy of it, with the router limit of 20, twice the 10 iterations of the last route, so B needs no fallback generator. The meta, hierarchical and flat placers each stopped at a limit of 60 iterations after 69 to 78 s. Because lclayout orders some shapes by object address, routing repeated only with address randomisation off, and generate.py runs lclayout under setarch for every cell.
+     - tests/test_placement.py holds the committed placement to the devices and nets of the netlist written from cells/chox_and4b.cdl, and fails a placement with a device missing, added or moved to other nets. Every CI run prints the iterations and time of the route.
 

@@ -63,6 +63,14 @@ def test_bench_prints_the_five_figures(tt_bench):
     assert sorted(tt_bench) == sorted(FIGURES)
 
 
+def test_rival_benches_are_the_bench_of_a():
+    # Every variant is measured by the same deck, so that their figures compare.
+    text = BENCH.read_text()
+    for rival in sorted(BENCH.parent.glob("and4*.sp")):
+        cell = f"chox_{rival.stem}"
+        assert rival.read_text() == text.replace("chox_and4a", cell), rival.name
+
+
 def test_bench_measures_are_all_used():
     text = BENCH.read_text()
     names = re.findall(r"(?im)^\s*\.?meas\w*\s+\w+\s+(\w+)", text)

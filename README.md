@@ -2,7 +2,12 @@
 
 choxstack is a study of rival layouts for one function, a 4-input AND (X = A & B & C & D), for SKY130. Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5 (L >= 0.5 um, W >= 0.42 um), because the gates serve 3.3 V and 5 V control logic that must leak as little as possible while its domain sleeps. Each variant is a pitch-matched slice with its own rails and taps and no row template. LibreCell's lclayout lays out each slice from our own technology file, a KLayout Python step finishes it, and the variants are compared after Magic extraction.
 
-The first slice is chox_and4a, a NAND4 followed by an inverter with the late input D nearest the NAND4 output.
+The slices built so far:
+
+| cell | topology | stack order |
+| --- | --- | --- |
+| chox_and4a | NAND4 and an inverter | the late input D nearest the NAND4 output |
+| chox_and4b | two NAND2 into a NOR2 | B and D nearest the NAND2 outputs, the second NAND2's PMOS nearest X |
 
 ## Set-up
 
@@ -21,6 +26,7 @@ The build needs these tools on PATH, which the machine provides:
 | magic | the kit's implant, npc and hvntm layers in the finishing step, and signoff's extraction |
 | netgen | signoff's LVS |
 | ngspice | the sizing study, characterisation and benches |
+| setarch | runs lclayout with address randomisation off, so that its routing repeats (util-linux) |
 
 The kit is read from $PDK_ROOT/sky130A (default /opt/pdk).
 
@@ -39,7 +45,7 @@ The locked limits files (signoff/choxstack_3v3.limits.toml and signoff/choxstack
 For each cell, `make CELL` runs these steps:
 
 1. choxstack/layout/lcnetlist.py writes build/lclayout/CELL.sp from cells/CELL.cdl, with nmos and pmos models and wide devices split into fingers.
-2. lclayout places and routes it with tech/lclayout_sky130_g5v0.py, which reads tech/slice.toml. PYTHONHASHSEED and the router's iteration limit come from slice.toml.
+2. lclayout places and routes it with tech/lclayout_sky130_g5v0.py, which reads tech/slice.toml. PYTHONHASHSEED and the router's iteration limit come from slice.toml, and lclayout runs under `setarch --addr-no-randomize` because it orders some shapes by object address. A cell whose slice.toml entry names a placement file (chox_and4b) is only routed from a copy of that committed file; `python -m choxstack.layout.generate CELL --place` places it again while drawing.
 3. choxstack/layout/finish.py pads the slice to its pitch, draws nwell, hvi and the two taps, passes the layout once through Magic with the kit's technology for nsdm, psdm, npc and hvntm, drops met2 pins with via1 on the pin tracks, labels the ports and writes build/gds/CELL.gds last.
 4. choxstack/layout/lef.py writes build/lef/CELL.lef from the finished GDS. `make views` copies it to lef/ for a commit, and signoff checks that the two are equal.
 
@@ -49,11 +55,11 @@ For each cell, `make CELL` runs these steps:
 
 ## Study
 
-`make study` prints the figures of the study from build/study/: the sizing of chox_and4a, the leakage of all 16 input vectors at tt and ff with the sleep vector marked, the stack factors, and the Penfield-Rubenstein estimate of the NAND4 fall beside its simulation. `make check-leakage` reruns every vector in a copy of the cell with its own supply and fails on a row that moved or a sleep mark on another vector. `make datasheet` writes the generated tables of doc/datasheets/CELL.md, each naming the files and the commit it was made from.
+`make study` prints the figures of the study from build/study/: the sizing of each cell, the leakage of all 16 input vectors of each cell at tt and ff with the sleep vector marked, the stack factors, and the Penfield-Rubenstein estimate of the NAND4 fall beside its simulation. `make check-leakage` reruns every vector in a copy of the cell with its own supply and fails on a row that moved or a sleep mark on another vector. `make datasheet` writes the generated tables of doc/datasheets/CELL.md, each naming the files and the commit it was made from.
 
-The sizing study (choxstack/study/sizing.py, build/study/sizing.txt) measures the mobility ratio r and the stack ratios k_2 and k_4 of the NMOS and k_2 of the PMOS at 3.3 V and 5 V. It sizes chox_and4a on the load of its latest extraction: junction area and perimeter scale with the trial widths and the extracted wiring is kept. r k_4 gives the starting NAND4 PMOS, equal stage efforts give the inverter, and the NAND4 PMOS is then set until input A's output rise and fall agree at ss 3.0 V, where the delay limit binds. Every candidate is judged against the delay, input capacitance and D-input balance rows of both locked limits files, each tightened by 4 %, and the narrowest that meets all of them is printed with its predicted delay for every arc beside the extracted one. cells/chox_and4a.cdl is written by hand, and a test holds it within 0.02 um of the printed widths. After a change to the cell, lay it out, extract it and run the study again until the widths hold.
+The sizing study (choxstack/study/sizing.py, build/study/sizing_CELL.txt) measures the mobility ratio r and the stack ratios k_2 and k_4 of the NMOS and k_2 of the PMOS at 3.3 V and 5 V. It sizes each cell on the load of its latest extraction: junction area and perimeter scale with the trial widths, fingers are split as the layout splits them, and the extracted wiring is kept. r k_4 (A) or r k_2 (B) gives the starting first-stage PMOS, equal stage efforts give the second stage (B's NOR2 PMOS at r / k_2 of the PMOS times its NMOS), and the first-stage PMOS is then set until input A's output rise and fall agree at ss 3.0 V, where the delay limit binds. B is sized to A's rows, so that the comparison is fair. Every candidate is judged against the delay, input capacitance and D-input balance rows of both locked limits files, each tightened by 4 %, and the narrowest that meets all of them is printed with its predicted delay for every arc beside the extracted one. Each CDL is written by hand, and a test holds it within 0.02 um of the printed widths with the same finger counts. After a change to the cell, lay it out, extract it and run the study again until the widths hold.
 
-benches/and4a.sp is the bench behind the specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners.
+benches/and4a.sp is the bench behind A's specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners. benches/and4b.sp is the same deck for chox_and4b and measures B's stretch rows.
 
 slice.toml names the generator of each cell. A cell that lclayout cannot place or route is drawn by a generator of our own, and slice.toml gives the reason. doc/layout_notes.md records each lclayout run.
 
@@ -62,7 +68,7 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | target | builds |
 | --- | --- |
 | all (default) | library, abutment block and study |
-| chox_and4a | build/gds/chox_and4a.gds and build/lef/chox_and4a.lef |
+| chox_and4a, chox_and4b | build/gds/CELL.gds and build/lef/CELL.lef |
 | library, 3v3 | every cell of the 3.3 V configuration, with its Liberty |
 | characterise | build/lib/*.lib from the extracted netlists |
 | bench-characterise | times the characterisation and counts its ngspice processes and transients |

@@ -1,6 +1,6 @@
 # Layout notes
 
-These notes record how each slice was laid out and what the lclayout attempt gave. The figures below come from `make chox_and4a` on the build machine (8 cores, lclayout 0.0.18, klayout 0.29.12) at the commit that added them. CI prints the same summary line on every run.
+These notes record how each slice was laid out and what the lclayout attempts gave. The figures below come from `make CELL` on the build machine (8 cores, lclayout 0.0.18, klayout 0.29.12) at the commit that added them. CI prints the same summary line on every run.
 
 ## chox_and4a
 
@@ -34,6 +34,46 @@ Two settings of the technology file decided whether the cell routed correctly:
 
 - The router charges 1e7 for each pin. With wire costs taken straight from sheet resistance, a route across the slice cost more than a second pin, so lclayout joined the NMOS and PMOS gates of each input through the pin and its own LVS failed. Costs are now a few units per nm.
 - Diffusion contacts need 0.06 um of diffusion on every side (licon.5c applies in one direction, and lclayout places contacts at the corners), and poly is in the connectable layers so that lclayout fills narrow gaps between poly of one net (poly.2).
+
+## chox_and4b
+
+chox_and4b is two NAND2 into a NOR2. lclayout routes it at the shared height only with its SMT placer, and that placer runs its solver with no step limit of its own. The placement is therefore made while drawing and committed in tech/chox_and4b.placement.json, and the build only routes from a copy of it with the router's count as its limit. A test fails when the committed placement no longer matches the devices and nets of the netlist that lclayout reads from the CDL.
+
+The attempts on the draft widths (NAND2 0.90 and 1.26 um, NOR2 0.80 and 3.40 um, each NOR2 PMOS in two fingers), with a router limit of 60 iterations:
+
+| placer | columns | result | run time |
+| --- | --- | --- | --- |
+| meta | 8 | routing stopped at the limit | 69 s |
+| hierarchical | 10 | routing stopped at the limit | 78 s |
+| flat | 8 | routing stopped at the limit | 73 s |
+| smt | 8 | routed in 7 iterations, lclayout's own LVS SUCCESS | 19 s |
+
+At the sized widths the same SMT placement routes in 10 iterations, so the limit is 20. The command, as `python -m choxstack.layout.generate chox_and4b` runs it with PYTHONHASHSEED=1:
+
+    setarch x86_64 --addr-no-randomize lclayout --cell chox_and4b \
+        --netlist build/lclayout/chox_and4b.sp --tech tech/lclayout_sky130_g5v0.py \
+        --output-dir build/lclayout/chox_and4b --placer smt --route-max-iter 20 \
+        --placement-file build/lclayout/chox_and4b/placement.json
+
+`python -m choxstack.layout.generate chox_and4b --place` runs the SMT placer again and rewrites the committed file. It is run by hand after a change of devices or finger counts, never in CI.
+
+| item | result |
+| --- | --- |
+| widths | NAND2 NMOS 0.58 um, NAND2 PMOS 1.12 um, NOR2 NMOS 0.65 um, NOR2 PMOS 2.82 um in two fingers of 1.41 um |
+| placement | SMT placer, eight columns: the second NAND2 (D C), the NOR2 (NMOS and the four PMOS fingers), the first NAND2 (A B) |
+| routing | 10 iterations of the limit of 20 |
+| lclayout's own LVS | SUCCESS |
+| run time | 15 to 26 s |
+| slice | 18 tracks (9.0 um) by 5.6 um, pins D C X A B on tracks 2 4 8 14 16 |
+
+The placement printed by lclayout:
+
+    (VPWR, D, N2) | (N2, C, VPWR) | (VPWR, N1, P1) | (P1, N2, X) | (X, N2, P1) | (P1, N1, VPWR) | (VPWR, A, N1) | (N1, B, VPWR)
+     (N2, D, S2)  | (S2, C, VGND) | (VGND, N1, X)  |    None     | (VGND, N2, X) |    None      | (VGND, A, S1) |  (S1, B, N1)
+
+lclayout orders some sets of shapes by the addresses of their objects. With address randomisation on, the same placement of chox_and4b routed in two ways from run to run, and its X pin moved between tracks 7 and 9. generate.py therefore runs lclayout under `setarch --addr-no-randomize`, which gave the same geometry in every run, from other folders, with other environments and from another virtual environment. chox_and4a's layout is the same under either setting.
+
+lclayout also labels nets on diffusion, poly and contacts in this cell. Such labels on pieces that the router joins or leaves apart read as shorts and opens in Magic, so the finishing step drops every label that the generator wrote and labels the ports again.
 
 ## Finishing
 
