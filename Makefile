@@ -92,7 +92,7 @@ study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES)
 
 # Rewrites the generated tables of each datasheet; run it on a committed tree, so the commit it names holds the sources.
 datasheet: library study
-	$(foreach cell,$(CELLS),$(PY) -m choxstack.datasheet $(cell);)
+	$(PY) -m choxstack.datasheet $(CELLS)
 
 # TESTS AND SIGNOFF
 pytest: all

@@ -269,18 +269,24 @@ def tables_of(cell, revision):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the generated tables of a cell's datasheet")
-    parser.add_argument("cell")
+    parser = argparse.ArgumentParser(description="Write the generated tables of the cells' datasheets")
+    parser.add_argument("cells", nargs="+", metavar="cell")
     args = parser.parse_args(argv)
-    path = ROOT / "doc" / "datasheets" / f"{args.cell}.md"
+
+    # Every table names the commit read before the first file is written, so
+    # that a later cell does not see the tree as changed by an earlier one.
+    texts = {}
     try:
-        text = path.read_text()
-        text = fill(text, tables_of(args.cell, commit()), path)
+        revision = commit()
+        for cell in args.cells:
+            path = ROOT / "doc" / "datasheets" / f"{cell}.md"
+            texts[path] = fill(path.read_text(), tables_of(cell, revision), path)
     except (DatasheetError, FileNotFoundError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    path.write_text(text)
-    print(f"datasheet: wrote the tables of {path}")
+    for path, text in texts.items():
+        path.write_text(text)
+        print(f"datasheet: wrote the tables of {path}")
     return 0
 
 

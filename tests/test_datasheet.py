@@ -222,3 +222,17 @@ def test_tables_of_chox_and4b_have_no_penfield(study, other_tables):
 def test_tables_of_chox_and4a_need_the_penfield_file(study, other_tables):
     with pytest.raises(DatasheetError, match=r"build/study/penfield_tt\.txt: missing"):
         datasheet.tables_of("chox_and4a", "abc1234")
+
+
+def test_every_cell_names_the_revision_read_before_any_write(monkeypatch, tmp_path):
+    revisions = iter(["abc1234", "abc1234-dirty"])
+    monkeypatch.setattr(datasheet, "commit", lambda: next(revisions))
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    folder = tmp_path / "doc" / "datasheets"
+    folder.mkdir(parents=True)
+    for cell in ("first", "second"):
+        (folder / f"{cell}.md").write_text(f"# {cell}\n\n<!-- table note -->\n<!-- end table -->\n")
+    monkeypatch.setattr(datasheet, "tables_of", lambda cell, revision: {"note": f"{cell} at {revision}"})
+    assert datasheet.main(["first", "second"]) == 0
+    assert "second at abc1234\n" in (folder / "second.md").read_text()
+    assert "first at abc1234\n" in (folder / "first.md").read_text()
