@@ -106,7 +106,7 @@ Made by `make datasheet` from build/study/leakage_chox_and4a_tt.txt, build/study
 
 ## Stack factor
 
-The cell figure is the cell's current over the summed off-currents of the devices that are off and have more than VDD/2 across them. The NAND4 stack figure is the current of its top NMOS over four single-device currents of the stack devices. Four vectors are shown here, and `make study` prints all 16.
+The cell figure is the cell's current over the summed off-currents of the devices that are off and have more than VDD/2 across them. The nand NMOS stack figure, that of the NAND4, is the current of its top NMOS over four single-device currents of the stack devices. Four vectors are shown here, and `make study` prints all 16.
 
 <!-- table stack -->
 | ABCD | cell tt | nand NMOS stack tt | cell ff | nand NMOS stack ff |
