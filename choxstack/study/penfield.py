@@ -142,11 +142,11 @@ def read_schematic(path=SCHEMATIC, cell=CELL):
 
 # DEVICE NAMES
 
-def trace_stack(devices, source):
+def trace_stack(devices, source, gates=STACK_GATES):
     net = GROUND
     seen = [GROUND]
     found_links = []
-    for gate in STACK_GATES:
+    for gate in gates:
         found = [
             device for device in devices
             if device.model == NFET and net_name(device.gate) == gate
@@ -172,11 +172,11 @@ def _key(device, nets, source):
     return device.model, gate, frozenset((drain, other))
 
 
-def identify(netlist, schematic):
+def identify(netlist, schematic, gates=STACK_GATES):
     if sorted(netlist.ports) != sorted(schematic.ports):
         raise PenfieldError(f"{netlist.path}: ports {' '.join(netlist.ports)} differ from {schematic.path}")
-    ours = trace_stack(netlist.devices, netlist.path)
-    theirs = trace_stack(schematic.devices, schematic.path)
+    ours = trace_stack(netlist.devices, netlist.path, gates)
+    theirs = trace_stack(schematic.devices, schematic.path, gates)
 
     to_schematic = {port: port for port in schematic.ports}
     schematic_nets = {port: port for port in schematic.ports}
