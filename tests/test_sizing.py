@@ -635,10 +635,45 @@ def read_study_text(lines):
     return {name: float(value) for name, _, value in (line.partition(" = ") for line in lines)}
 
 
+# DERIVED CELLS
+
+def test_derived_widths_by_hand():
+    a = ROOT / "cells" / "chox_and4a.cdl"
+    widths = dict(zip(TOPOLOGY.roles, (0.97, 0.92, 0.82, 1.7)))
+    assert sizing.committed_widths(TOPOLOGY, read_cdl(a)["chox_and4a"]) == widths
+    assert sizing.derived_sizing(sizing.TOPOLOGIES["chox_and4c"], a) == Sizing(0.97, 0.97, 0.82, 0.82)
+    assert sizing.derived_sizing(sizing.TOPOLOGIES["chox_and4d"], a) == Sizing(0.97, 0.92, 0.82, 1.7)
+
+
+def test_role_of_two_widths_fails(tmp_path):
+    path = tmp_path / "chox_and4a.cdl"
+    path.write_text((ROOT / "cells" / "chox_and4a.cdl").read_text().replace(
+        "XMNC s3 C s2 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.97", "XMNC s3 C s2 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.98"))
+    with pytest.raises(SizingError, match="nand4_nmos devices differ in width"):
+        sizing.derived_sizing(sizing.TOPOLOGIES["chox_and4c"], path)
+
+
+@pytest.mark.parametrize("cell", sorted(cell for cell, topology in sizing.TOPOLOGIES.items()
+                                        if topology.derived_from))
+def test_derived_cells_print_the_rule_on_committed_widths(cell):
+    topology = sizing.TOPOLOGIES[cell]
+    study = read_study(ROOT / "build" / "study" / f"sizing_{cell}.txt")
+    expected = sizing.derived_sizing(topology).widths(topology.roles)
+    for role, width in expected.items():
+        assert figure(study, f"{topology.cell}.{role}_w_um") == width, role
+
+
 # BUILT STUDY
 
 @pytest.fixture(scope="module", params=sorted(sizing.TOPOLOGIES))
 def built(request):
+    cell = request.param
+    return sizing.TOPOLOGIES[cell], read_study(ROOT / "build" / "study" / f"sizing_{cell}.txt")
+
+
+@pytest.fixture(scope="module", params=sorted(cell for cell, topology in sizing.TOPOLOGIES.items()
+                                              if not topology.derived_from))
+def searched(request):
     cell = request.param
     return sizing.TOPOLOGIES[cell], read_study(ROOT / "build" / "study" / f"sizing_{cell}.txt")
 
@@ -670,8 +705,8 @@ def test_fixed_point_pitch_equals_template_and_lef(built):
     assert float(size[1]) == pytest.approx(pitch * template["track_pitch_um"])
 
 
-def test_study_meets_every_limit_with_its_margin(built):
-    _, study = built
+def test_study_meets_every_limit_with_its_margin(searched):
+    _, study = searched
     margin = figure(study, "sizing.margin")
     assert margin == sizing.MARGIN
     for limit in limits():
@@ -679,8 +714,8 @@ def test_study_meets_every_limit_with_its_margin(built):
         assert limit.miss(figure(study, f"{stem}.predicted"), margin) is None, stem
 
 
-def test_study_balances_the_worst_arc(built):
-    topology, study = built
+def test_study_balances_the_worst_arc(searched):
+    topology, study = searched
     assert abs(figure(study, "sizing.balance_rise_over_fall") - 1) <= sizing.BALANCE_TOLERANCE + 0.005
     assert figure(study, "sizing.rounds") <= sizing.ROUNDS
     stem = f"arc.{sizing.BALANCE[0]}_{sizing.BALANCE[1]}"

@@ -58,6 +58,8 @@ class Topology:
     second_stack: str = None  # stack ratio of the second-stage PMOS, if in series
     fingers: tuple = ()  # (role, fingers) past the default of one
     balanced_pins: tuple = ("A",)  # inputs whose worst rise and worst fall are balanced
+    derived_from: str = None  # cell whose committed widths this one takes, with no search
+    pmos_as_nmos: bool = False  # every PMOS as wide as the NMOS of its own stage
 
     @property
     def roles(self):
@@ -81,10 +83,15 @@ class Topology:
 # stack. In B the inputs of the first NAND2 contend: A falling is the slower
 # fall, and B rising the slower rise, because n1 also turns on the NOR2 PMOS at
 # VPWR, which has the discharged node p1 to charge.
+# C and D isolate one rule each and take A's committed widths: C with every
+# PMOS as wide as its stage's NMOS, D as they are, with the stack reversed.
 TOPOLOGIES = {
     "chox_and4a": Topology("chox_and4a", "nand4", "inv", ("nand",), "k4_n"),
     "chox_and4b": Topology("chox_and4b", "nand2", "nor2", ("n1", "n2"), "k2_n", "k2_p", (("nor2_pmos", 2),),
                            ("A", "B")),
+    "chox_and4c": Topology("chox_and4c", "nand4", "inv", ("nand",), "k4_n", derived_from="chox_and4a",
+                           pmos_as_nmos=True),
+    "chox_and4d": Topology("chox_and4d", "nand4", "inv", ("nand",), "k4_n", derived_from="chox_and4a"),
 }
 
 
@@ -259,6 +266,29 @@ def read_limits(files=spice.LIMITS, rows=ROWS):
 def corners_of(limits):
     needed = sorted({(limit.supply, limit.corner) for limit in limits} | {BALANCE})
     return {key: spice.find_corner(*key) for key in needed}
+
+
+def committed_widths(topology, cell):
+    """The one width of each role in a committed schematic."""
+    widths = {}
+    for device in cell.devices:
+        role = device_roles(topology, cell)[device.name]
+        if widths.setdefault(role, device.w) != device.w:
+            raise SizingError(f"{cell.name}: {role} devices differ in width ({widths[role]:g} and {device.w:g} um)")
+    return widths
+
+
+def derived_sizing(topology, schematic=None):
+    source = TOPOLOGIES[topology.derived_from]
+    try:
+        cell = read_cdl(schematic or source.schematic)[source.cell]
+    except CdlError as error:
+        raise SizingError(str(error)) from None
+    widths = [committed_widths(source, cell)[role] for role in source.roles]
+    first_nmos, first_pmos, second_nmos, second_pmos = widths
+    if topology.pmos_as_nmos:
+        first_pmos, second_pmos = first_nmos, second_nmos
+    return Sizing(first_nmos, first_pmos, second_nmos, second_pmos)
 
 
 # LAYOUT LOAD
@@ -725,8 +755,7 @@ class Study:
 
 # REPORT
 
-def report_lines(study, low, high, chosen, predicted, extracted, candidates, evaluations):
-    sizing = chosen.sizing()
+def figure_lines(low, high):
     lines = [
         ("mobility.idsat_n_3v3_ua_per_um", low["idsat_n_ua_per_um"]),
         ("mobility.idsat_p_3v3_ua_per_um", low["idsat_p_ua_per_um"]),
@@ -740,7 +769,11 @@ def report_lines(study, low, high, chosen, predicted, extracted, candidates, eva
     ]
     for supply, figures in (("3v3", low), ("5v0", high)):
         lines += [(f"stack.{name}_{supply}", figures[name]) for name in mobility.STACKS]
-    lines += [
+    return lines
+
+
+def search_lines(study, chosen, candidates, evaluations):
+    lines = [
         ("sizing.margin", MARGIN),
         ("sizing.load_ff", LOAD_FF),
         ("sizing.ramp_ns", RAMP_NS),
@@ -757,8 +790,12 @@ def report_lines(study, low, high, chosen, predicted, extracted, candidates, eva
             lines.append((f"{stem}.min", low_bound))
         if high_bound is not None:
             lines.append((f"{stem}.max", high_bound))
+    return lines
+
+
+def cell_lines(study, sizing, predicted, extracted):
     cell = study.topology.cell
-    lines += [(f"{cell}.{role}_w_um", width) for role, width in sizing.widths(study.topology.roles).items()]
+    lines = [(f"{cell}.{role}_w_um", width) for role, width in sizing.widths(study.topology.roles).items()]
     lines += [(f"{cell}.{role}_fingers", count)
               for role, count in finger_counts(study.topology, sizing, study.rows).items()]
     lines.append((f"{cell}.pitch_tracks", study.pitch))
@@ -772,7 +809,16 @@ def report_lines(study, low, high, chosen, predicted, extracted, candidates, eva
         for name in ("tpd_ns", "rise_fall_ratio", "cin_ff"):
             lines += [(f"figure.{stem}.{name}.predicted", predicted[key].figure(name)),
                       (f"figure.{stem}.{name}.extracted", extracted[key].figure(name))]
+    return lines
+
+
+def formatted(lines):
     return [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}" for name, value in lines]
+
+
+def report_lines(study, low, high, chosen, predicted, extracted, candidates, evaluations):
+    return formatted(figure_lines(low, high) + search_lines(study, chosen, candidates, evaluations)
+                     + cell_lines(study, chosen.sizing(), predicted, extracted))
 
 
 def main(argv=None):
@@ -785,12 +831,23 @@ def main(argv=None):
         low_future = pool.submit(mobility.measure_mobility, "3v3", True, study.runs)
         high_future = pool.submit(mobility.measure_mobility, "5v0", False, study.runs)
         extracted_futures = {key: study.evaluate(key, [None], "extracted", pool) for key in study.corners}
-        low = low_future.result()
+        if study.topology.derived_from:
+            sizing = derived_sizing(study.topology)
+            futures = {key: study.evaluate(key, [sizing], "derived", pool) for key in study.corners}
+            predicted = {key: future.result()[0] for key, future in futures.items()}
+        else:
+            low = low_future.result()
+            low["cg"] = mobility.gate_capacitance(low["cg_n_ff_per_um"], low["cg_p_ff_per_um"], low["r"])
+            chosen, predicted, candidates, evaluations = study.search(low, pool)
+            sizing = chosen.sizing()
+        low, high = low_future.result(), high_future.result()
         low["cg"] = mobility.gate_capacitance(low["cg_n_ff_per_um"], low["cg_p_ff_per_um"], low["r"])
-        chosen, predicted, candidates, evaluations = study.search(low, pool)
-        high = high_future.result()
         extracted = {key: future.result()[0] for key, future in extracted_futures.items()}
-    for line in report_lines(study, low, high, chosen, predicted, extracted, candidates, evaluations):
+    lines = figure_lines(low, high)
+    if not study.topology.derived_from:
+        lines += search_lines(study, chosen, candidates, evaluations)
+    lines += cell_lines(study, sizing, predicted, extracted)
+    for line in formatted(lines):
         print(line)
 
 
