@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := chox_and4a chox_and4b
+CELLS := chox_and4a chox_and4b chox_and4c chox_and4d
 CONFIG_3V3 := signoff/choxstack_3v3.toml
 CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
 
@@ -84,11 +84,15 @@ build/study/stack_%_tt.txt build/study/stack_%_ff.txt: build/study/leakage_%_tt.
 build/study/penfield_tt.txt: build/extracted/chox_and4a.spice build/gds/chox_and4a.gds cells/chox_and4a.cdl choxstack/study/penfield.py choxstack/study/rc_extract.tcl choxstack/study/mobility.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 	$(PY) -m choxstack.study.penfield
 
+# The late-input delay of A and D at ss, beside its Penfield-Rubenstein estimate.
+build/study/late_input_ss.txt: build/extracted/chox_and4a.spice build/extracted/chox_and4d.spice cells/chox_and4a.cdl cells/chox_and4d.cdl choxstack/study/late_input.py choxstack/study/penfield.py choxstack/study/mobility.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
+	$(PY) -m choxstack.study.late_input
+
 # Reruns each vector in a copy of its own and checks the table and its sleep mark.
 check-leakage: $(LEAKAGE_TABLES)
 	status=0; for cell in $(CELLS); do $(PY) -m choxstack.study.leakage $$cell --check || status=1; done; exit $$status
 
-study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt
+study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt build/study/late_input_ss.txt
 
 # Rewrites the generated tables of each datasheet; run it on a committed tree, so the commit it names holds the sources.
 datasheet: library study

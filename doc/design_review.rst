@@ -29,7 +29,7 @@ Findings of the design review
      - Rivals C and D cannot show what they exist to show.
      - medium
      - The late-input delay ranks body effect, and C gives each PMOS the width of its own stage's NMOS.
-     - Not built yet. Variants C and D and the late-input delay are pending.
+     - chox_and4c and chox_and4d are built from A's committed widths, which the sizing study prints and tests/test_sizing.py holds to the CDL. choxstack/study/late_input.py measures the late-input delay at ss (507.2 ps for A, 570.9 ps for D at the commit that added them) beside a Penfield-Rubenstein estimate with each stack device's resistance at its source-to-body voltage, which ranks them the same way. tests/test_late_input.py compares the resistance ratio from the body effect with a sweep of the source (1.277 against 1.278 for D's top device).
    * - R4
      - The stack factor counted off devices with nothing across them.
      - medium

@@ -8,6 +8,8 @@ The slices built so far:
 | --- | --- | --- |
 | chox_and4a | NAND4 and an inverter | the late input D nearest the NAND4 output |
 | chox_and4b | two NAND2 into a NOR2 | B and D nearest the NAND2 outputs, the second NAND2's PMOS nearest X |
+| chox_and4c | as A, every PMOS as wide as its stage's NMOS | as A |
+| chox_and4d | as A, with A's widths | reversed, D nearest VGND |
 
 ## Set-up
 
@@ -57,9 +59,11 @@ For each cell, `make CELL` runs these steps:
 
 `make study` prints the figures of the study from build/study/: the sizing of each cell, the leakage of all 16 input vectors of each cell at tt and ff with the sleep vector marked, the stack factors, and the Penfield-Rubenstein estimate of the NAND4 fall beside its simulation. `make check-leakage` reruns every vector in a copy of the cell with its own supply and fails on a row that moved or a sleep mark on another vector. `make datasheet` writes the generated tables of doc/datasheets/CELL.md, each naming the files and the commit it was made from.
 
-The sizing study (choxstack/study/sizing.py, build/study/sizing_CELL.txt) measures the mobility ratio r and the stack ratios k_2 and k_4 of the NMOS and k_2 of the PMOS at 3.3 V and 5 V. It sizes each cell on the load of its latest extraction: junction area and perimeter scale with the trial widths, fingers are split as the layout splits them, and the extracted wiring is kept. r k_4 (A) or r k_2 (B) gives the starting first-stage PMOS, equal stage efforts give the second stage (B's NOR2 PMOS at r / k_2 of the PMOS times its NMOS), and the first-stage PMOS is then set until input A's output rise and fall agree at ss 3.0 V, where the delay limit binds. B is sized to A's rows, so that the comparison is fair. Every candidate is judged against the delay, input capacitance and D-input balance rows of both locked limits files, each tightened by 4 %, and the narrowest that meets all of them is printed with its predicted delay for every arc beside the extracted one. Each CDL is written by hand, and a test holds it within 0.02 um of the printed widths with the same finger counts. After a change to the cell, lay it out, extract it and run the study again until the widths hold.
+The sizing study (choxstack/study/sizing.py, build/study/sizing_CELL.txt) measures the mobility ratio r and the stack ratios k_2 and k_4 of the NMOS and k_2 of the PMOS at 3.3 V and 5 V. It sizes each cell on the load of its latest extraction: junction area and perimeter scale with the trial widths, fingers are split as the layout splits them, and the extracted wiring is kept. r k_4 (A) or r k_2 (B) gives the starting first-stage PMOS, equal stage efforts give the second stage (B's NOR2 PMOS at r / k_2 of the PMOS times its NMOS), and the first-stage PMOS is then set until the worst rise and the worst fall of the contending inputs agree at ss 3.0 V, where the delay limit binds (input A in chox_and4a, A and B in chox_and4b). B is sized to A's rows, so that the comparison is fair. C and D take A's committed widths (C with every PMOS as wide as its stage's NMOS), and the study prints them with their predicted and extracted delays. Every candidate is judged against the delay, input capacitance and D-input balance rows of both locked limits files, each tightened by 4 %, and the narrowest that meets all of them is printed with its predicted delay for every arc beside the extracted one. Each CDL is written by hand, and a test holds it within 0.02 um of the printed widths with the same finger counts. After a change to the cell, lay it out, extract it and run the study again until the widths hold.
 
-benches/and4a.sp is the bench behind A's specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners. benches/and4b.sp is the same deck for chox_and4b and measures B's stretch rows.
+The late-input study (choxstack/study/late_input.py, build/study/late_input_ss.txt) tells A from D, whose stack is reversed, at ss 3.0 V. Input D rises last with A, B and C high, and one ngspice process gives the delay to X and the fall of the NAND4 output for both extracted cells. Beside each fall stands a Penfield-Rubenstein estimate over the nodes that start charged, which are the NAND4 output in A and also every stack node in D ("Body Effect" and "Switch-Level RC Models" in "Circuit Characterization and Performance Estimation"). Each stack device's equivalent resistance is measured at the source-to-body voltage that the cell's operating point gives it, and node capacitance is counted as in the Penfield study. Wire resistance is left out, because the extracted netlists that both the estimate and the simulation use carry none.
+
+benches/and4a.sp is the bench behind A's specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners. benches/and4b.sp, and4c.sp and and4d.sp are the same deck for the rivals and measure their stretch rows.
 
 slice.toml names the generator of each cell. A cell that lclayout cannot place or route is drawn by a generator of our own, and slice.toml gives the reason. doc/layout_notes.md records each lclayout run.
 
@@ -68,7 +72,7 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | target | builds |
 | --- | --- |
 | all (default) | library, abutment block and study |
-| chox_and4a, chox_and4b | build/gds/CELL.gds and build/lef/CELL.lef |
+| chox_and4a to chox_and4d | build/gds/CELL.gds and build/lef/CELL.lef |
 | library, 3v3 | every cell of the 3.3 V configuration, with its Liberty |
 | characterise | build/lib/*.lib from the extracted netlists |
 | bench-characterise | times the characterisation and counts its ngspice processes and transients |

@@ -75,6 +75,20 @@ lclayout orders some sets of shapes by the addresses of their objects. With addr
 
 lclayout also labels nets on diffusion, poly and contacts in this cell. Such labels on pieces that the router joins or leaves apart read as shorts and opens in Magic, so the finishing step drops every label that the generator wrote and labels the ports again.
 
+## chox_and4c and chox_and4d
+
+C and D are A's netlist with one change each, so lclayout lays them out as it does A, with the meta placer in five columns, and both route on the first pass of the limit of 24, in 6 to 7 s. Both slices are 12 tracks by 5.6 um.
+
+| cell | widths | placement | pins (tracks) |
+| --- | --- | --- | --- |
+| chox_and4c | NAND4 NMOS and PMOS 0.97 um, inverter 0.82 and 0.82 um | as A, D C B A, then the inverter | D 2, C 4, B 6, A 8, X 11 |
+| chox_and4d | A's widths | A B C D, then the inverter, with D at VGND | A 2, B 4, C 6, D 8, X 11 |
+
+D's placement printed by lclayout:
+
+    (VPWR, A, NAND) | (NAND, B, VPWR) | (VPWR, C, NAND) | (NAND, D, VPWR) | (VPWR, NAND, X)
+     (NAND, A, S3)  |   (S3, B, S2)   |   (S2, C, S1)   |  (S1, D, VGND)  | (VGND, NAND, X)
+
 ## Finishing
 
 The finishing step takes the lclayout GDS through one Magic pass, so nsdm, psdm, npc and hvntm are drawn by the kit's own rules. It checks that Magic left diffusion, taps, poly, li1 and met1 unchanged before it takes the implant layers back. lclayout's own taps are switched off in the technology file. The substrate tap and the well tap are drawn under the rails at the places that slice.toml gives.
