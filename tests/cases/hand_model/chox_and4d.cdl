@@ -1,0 +1,13 @@
+* chox_and4d stand-in schematic for the hand model, stack reversed
+.SUBCKT chox_and4d A B C D X VPWR VGND
+XMND s1 D VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMNC s2 C s1 VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMNB s3 B s2 VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMNA nand A s3 VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMPA nand A VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XMPB nand B VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XMPC nand C VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XMPD nand D VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XMNX X nand VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMPX X nand VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
+.ENDS chox_and4d
