@@ -3,16 +3,18 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := chox_and4a chox_and4b chox_and4c chox_and4d
 CONFIG_3V3 := signoff/choxstack_3v3.toml
+CONFIG_5V0 := signoff/choxstack_5v0.toml
 CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
 
 LAYOUT_SOURCES := tech/slice.toml tech/lclayout_sky130_g5v0.py $(wildcard tech/*.placement.json choxstack/layout/*.py choxstack/layout/*.tcl) choxstack/cdl.py
 LIBS_3V3 := $(addprefix build/lib/,chox_tt_025C_3v30.lib chox_ss_125C_3v00.lib chox_ff_000C_3v60.lib)
+LIBS_5V0 := $(addprefix build/lib/,chox_tt_025C_5v00.lib chox_ss_125C_4v50.lib chox_ff_000C_5v50.lib)
 STUDY_SOURCES := choxstack/spice.py choxstack/cdl.py choxstack/study/mobility.py choxstack/study/sizing.py choxstack/layout/lcnetlist.py tech/slice.toml signoff/choxstack_3v3.toml signoff/choxstack_3v3.limits.toml signoff/choxstack_5v0.limits.toml
 LEAKAGE_TABLES := $(foreach cell,$(CELLS),build/study/leakage_$(cell)_tt.txt build/study/leakage_$(cell)_ff.txt)
 STACK_REPORTS := $(foreach cell,$(CELLS),build/study/stack_$(cell)_tt.txt build/study/stack_$(cell)_ff.txt)
 LEAKAGE_SOURCES := choxstack/study/leakage.py choxstack/study/topology.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 
-.PHONY: all library study 3v3 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) views test pytest rules signoff pending clean
+.PHONY: all library study 3v3 5v0 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) views test pytest rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -34,16 +36,21 @@ build/lef/%.lef: build/gds/%.gds cells/%.v choxstack/layout/lef.py $(VENV)/.inst
 
 $(CELLS): %: build/gds/%.gds build/lef/%.lef
 
-library 3v3: $(CELLS) characterise
+library: 3v3 5v0
+3v3: $(CELLS) $(LIBS_3V3)
+5v0: $(CELLS) $(LIBS_5V0)
 
 # EXTRACTION AND CHARACTERISATION
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract $(CONFIG_3V3) $*
 
 $(LIBS_3V3) &: $(foreach cell,$(CELLS),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
-	$(PY) -m choxstack.characterise
+	$(PY) -m choxstack.characterise --config $(CONFIG_3V3)
 
-characterise: $(LIBS_3V3)
+$(LIBS_5V0) &: $(foreach cell,$(CELLS),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_5V0) signoff/choxstack_5v0.limits.toml $(VENV)/.installed
+	$(PY) -m choxstack.characterise --config $(CONFIG_5V0)
+
+characterise: $(LIBS_3V3) $(LIBS_5V0)
 
 bench-characterise: $(foreach cell,$(CELLS),build/extracted/$(cell).spice) $(VENV)/.installed
 	$(PY) -m choxstack.characterise --bench
@@ -62,7 +69,7 @@ build/abutment/chox_pairs.lef: build/gds/chox_pairs.gds choxstack/layout/lef.py
 abutment: build/abutment/chox_pairs.lef
 
 # Copies the rebuilt LEF and Liberty over the committed ones, for a commit after a change.
-views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) $(LIBS_3V3)
+views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) $(LIBS_3V3) $(LIBS_5V0)
 	cp $(filter build/lef/%,$^) lef/
 	cp $(filter build/lib/%,$^) lib/
 
@@ -88,11 +95,22 @@ build/study/penfield_tt.txt: build/extracted/chox_and4a.spice build/gds/chox_and
 build/study/late_input_ss.txt: build/extracted/chox_and4a.spice build/extracted/chox_and4d.spice cells/chox_and4a.cdl cells/chox_and4d.cdl choxstack/study/late_input.py choxstack/study/penfield.py choxstack/study/mobility.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 	$(PY) -m choxstack.study.late_input
 
-# Reruns each vector in a copy of its own and checks the table and its sleep mark.
-check-leakage: $(LEAKAGE_TABLES)
-	status=0; for cell in $(CELLS); do $(PY) -m choxstack.study.leakage $$cell --check || status=1; done; exit $$status
+# The hand model of every slice, from SKY130 values measured at ss, tt and ff.
+HAND_MODEL_SOURCES := choxstack/study/hand_model.py choxstack/study/late_input.py choxstack/study/penfield.py choxstack/study/topology.py choxstack/study/mobility.py choxstack/layout/lcnetlist.py choxstack/layout/template.py choxstack/cdl.py choxstack/spice.py tech/slice.toml tech/lclayout_sky130_g5v0.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 
-study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt build/study/late_input_ss.txt
+build/study/hand_model.txt: $(foreach cell,$(CELLS),build/extracted/$(cell).spice cells/$(cell).cdl) $(HAND_MODEL_SOURCES)
+	$(PY) -m choxstack.study.hand_model
+
+# A's sleep corner of the 5 V configuration.
+build/study/leakage_chox_and4a_ff_5v0.txt: build/extracted/chox_and4a.spice $(LEAKAGE_SOURCES) signoff/choxstack_5v0.limits.toml
+	$(PY) -m choxstack.study.leakage chox_and4a --supply 5v0 --corner ff
+
+# Reruns each vector in a copy of its own and checks the table and its sleep mark.
+check-leakage: $(LEAKAGE_TABLES) build/study/leakage_chox_and4a_ff_5v0.txt
+	status=0; for cell in $(CELLS); do $(PY) -m choxstack.study.leakage $$cell --check || status=1; done; \
+	$(PY) -m choxstack.study.leakage chox_and4a --check --supply 5v0 --corner ff || status=1; exit $$status
+
+study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt build/study/late_input_ss.txt build/study/leakage_chox_and4a_ff_5v0.txt build/study/hand_model.txt
 
 # Rewrites the generated tables of each datasheet; run it on a committed tree, so the commit it names holds the sources.
 datasheet: library study
@@ -110,6 +128,7 @@ rules: all
 signoff: all
 	status=0; \
 	signoff run $(CONFIG_3V3) || status=1; \
+	signoff run $(CONFIG_5V0) || status=1; \
 	signoff run $(CONFIG_ABUTMENT) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -425,7 +425,7 @@ def step_commands(cell, corner, step):
             lines.append(f"alter @v{other.lower()}[pwl] = {_steady(cell.side_states[step.pin][other], vdd)}")
     lines += [
         f"alter cload = {step.load * 1e-15:g}",
-        f"tran {_seconds(STEP_NS)} {stop}",
+        spice.transient(step.stop, STEP_NS * 1e3, reset=False),
         f"meas tran {key}_delay_rise trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} rise=1",
         f"meas tran {key}_delay_fall trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} fall=1",
         f"meas tran {key}_slew_rise trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1",
@@ -614,14 +614,14 @@ def characterise_cell(cell, corner, options, grid=GRID, runs=None, prefix="chara
     except (CharacteriseError, spice.SpiceError) as error:
         raise failure(cell.name, name, "every arc", str(error)) from None
 
-    run_dir = Path(runs or RUNS) / f"{prefix}_{cell.name}_{name}"
+    run_dir = Path(runs or RUNS) / f"{prefix}_{cell.name}_{Path(corner.library).stem}"
     try:
         figures = spice.run(run_dir, deck)
     except spice.SpiceError as error:
         log = run_dir / "deck.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
         raise locate_failure(cell, corner, grid, text, error) from None
-    return cell_views(cell, corner, grid, figures, deck.count("\ntran "))
+    return cell_views(cell, corner, grid, figures, len(arc_steps(cell, grid)))
 
 
 def default_workers(jobs):
@@ -875,7 +875,10 @@ def main(argv=None):
     if args.bench:
         return bench(cells, corners, options, args.workers)
 
+    start = time.monotonic()
     views, errors = characterise(cells, corners, options, workers=args.workers)
+    print(f"characterise: {config.name}, {len(cells)} cells at {len(corners)} corners "
+          f"in {time.monotonic() - start:.1f} s", flush=True)
     for path in write_libraries(cells, corners, views):
         print(f"characterise: wrote {os.path.relpath(path, ROOT)}")
     for error in errors:

@@ -13,6 +13,7 @@ from choxstack.study import leakage, penfield, stack
 from choxstack.study.leakage import LeakageError, read_table
 
 STUDY = pathlib.Path(__file__).resolve().parents[1] / "build" / "study"
+CONFIG_5V0 = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "choxstack_5v0.toml"
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DELAY_CORNERS = ("tt", "ss")
@@ -21,7 +22,7 @@ STACK_VECTORS = ("0000", "0001", "0111", "1110")
 KIND_NAMES = {"nfet": "NMOS", "pfet": "PMOS"}
 FACTOR_COLUMN = re.compile(r"(?P<kind>nfet|pfet)_(?P<output>\S+)_factor")
 STACK_LIST = "stack rail output devices"
-TABLE = re.compile(r"(<!-- table (?P<name>[a-z_]+) -->\n).*?(<!-- end table -->)", re.S)
+TABLE = re.compile(r"(<!-- table (?P<name>[a-z0-9_]+) -->\n).*?(<!-- end table -->)", re.S)
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
 
 
@@ -73,17 +74,39 @@ def area_table(cell, revision):
     return f"{table}\n\n{origin([path], revision)}"
 
 
-def capacitance_table(cell, revision):
+def _cell_group(library, path, cell):
+    cells = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(cells) != 1:
+        raise DatasheetError(f"{path}: no cell {cell}")
+    return cells[0]
+
+
+def _liberty(corner, config):
+    try:
+        path = committed_liberty(corner, config)
+    except SpecifyError as error:
+        raise DatasheetError(str(error)) from None
+    try:
+        return path, parse_liberty(path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: missing") from None
+
+
+def capacitance_table(cell, revision, config=None):
+    if config is not None:
+        return _capacitance_rows(cell, revision, *_liberty("tt", config))
     path = typical_liberty()
     try:
         library = parse_liberty(path.read_text())
     except FileNotFoundError:
         raise DatasheetError(f"{path}: missing") from None
-    cells = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
-    if len(cells) != 1:
-        raise DatasheetError(f"{path}: no cell {cell}")
+    return _capacitance_rows(cell, revision, path, library)
+
+
+def _capacitance_rows(cell, revision, path, library):
+    group = _cell_group(library, path, cell)
     rows = []
-    for pin in cells[0].get_groups("pin"):
+    for pin in group.get_groups("pin"):
         if str(pin["direction"]) != "input":
             continue
         rows.append((str(pin.args[0]).strip('"'), f"{float(pin['rise_capacitance']):.2f}",
@@ -94,10 +117,10 @@ def capacitance_table(cell, revision):
     return f"{table}\n\n{origin([path], revision)}"
 
 
-def delay_table(cell, revision):
+def delay_table(cell, revision, config=None):
     rows = []
     try:
-        libraries = {corner: committed_liberty(corner) for corner in DELAY_CORNERS}
+        libraries = {corner: committed_liberty(corner, *([config] if config else [])) for corner in DELAY_CORNERS}
     except SpecifyError as error:
         raise DatasheetError(str(error)) from None
     for corner, path in libraries.items():
@@ -115,6 +138,45 @@ def delay_table(cell, revision):
     note = (f"At an input transition of {SPEC_TRANSITION_NS:g} ns (20 % to 80 %) and a load of "
             f"{SPEC_LOAD_FF:g} fF. {origin(libraries.values(), revision)}")
     return f"{markdown(header, rows)}\n\n{note}"
+
+
+def liberty_leakage_table(cell, revision, config):
+    path, library = _liberty("ff", config)
+    group = _cell_group(library, path, cell)
+    voltage = float(library["nom_voltage"])
+    rows = []
+    for leak in group.get_groups("leakage_power"):
+        when = str(leak["when"]).strip('"')
+        levels = {term.lstrip("!"): "0" if term.startswith("!") else "1" for term in when.split("&")}
+        if sorted(levels) != ["A", "B", "C", "D"]:
+            raise DatasheetError(f"{path}: {cell} leakage state {when!r} is not one of A, B, C and D")
+        power = float(leak["value"])
+        rows.append(("".join(levels[pin] for pin in "ABCD"), f"{power / voltage:.4g}", f"{power:.4g}"))
+    if len(rows) != 16 or len({row[0] for row in rows}) != 16:
+        raise DatasheetError(f"{path}: {cell} has {len(rows)} leakage states, not the 16 of four inputs")
+    table = markdown(("ABCD", f"I ({voltage:g} V, pA)", "P (pW)"), sorted(rows))
+    return f"{table}\n\n{origin([path], revision)}"
+
+
+def sizing_table(cell, revision):
+    path = STUDY / f"sizing_{cell}.txt"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: missing") from None
+    figures = {}
+    for line in lines:
+        name, _, value = line.partition(" = ")
+        figures[name] = value
+    rows = []
+    for supply, volts in (("3v3", "3.3"), ("5v0", "5.0")):
+        names = [f"mobility.r_{supply}", f"stack.k2_n_{supply}", f"stack.k4_n_{supply}", f"stack.k2_p_{supply}"]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise DatasheetError(f"{path}: no {', '.join(missing)}")
+        rows.append((volts, *(f"{float(figures[name]):.3f}" for name in names)))
+    table = markdown(("VDD (V)", "r", "k_2 NMOS", "k_4 NMOS", "k_2 PMOS"), rows)
+    return f"{table}\n\n{origin([path], revision)}"
 
 
 # TABLES FROM THE STUDY
@@ -262,6 +324,10 @@ def tables_of(cell, revision):
         "delay": delay_table(cell, revision),
         "leakage": leakage_table(cell, revision),
         "stack": stack_table(cell, revision),
+        "sizing": sizing_table(cell, revision),
+        "capacitance_5v0": capacitance_table(cell, revision, CONFIG_5V0),
+        "delay_5v0": delay_table(cell, revision, CONFIG_5V0),
+        "leakage_5v0": liberty_leakage_table(cell, revision, CONFIG_5V0),
     }
     if penfield_path(cell) is not None:
         tables["penfield"] = penfield_table(penfield_path(cell), revision)

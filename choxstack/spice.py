@@ -205,7 +205,9 @@ def read_figures(log, source):
 # abstol = 1e-16, a first step of 20 fs let the branch current of an input
 # source fail to converge. A run that still stops at its first time points is
 # run once more with another print step, and the deck marks the retry.
-def transient(stop_ns, max_step_ps=2.0, print_steps_ps=(20.0, 30.0)):
+# A deck that sets its widths with alterparam needs the reset; one that alters
+# its sources must not have it, because reset reads the netlist again.
+def transient(stop_ns, max_step_ps=2.0, print_steps_ps=(20.0, 30.0), reset=True):
     first, retry = print_steps_ps
     stop = stop_ns * 1e-9
     return "\n".join([
@@ -214,7 +216,7 @@ def transient(stop_ns, max_step_ps=2.0, print_steps_ps=(20.0, 30.0)):
         f"if run_end < {stop * (1 - 1e-3):.6g}",
         f'echo "{RETRY}"',
         "destroy all",
-        "reset",
+        *(["reset"] if reset else []),
         f"tran {retry:g}p {stop_ns:g}n 0 {max_step_ps:g}p",
         "end",
     ])

@@ -209,14 +209,91 @@ def test_penfield_estimate_belongs_to_chox_and4a_only(study):
 
 @pytest.fixture()
 def other_tables(monkeypatch):
-    for name in ("sizes_table", "area_table", "capacitance_table", "delay_table", "leakage_table", "stack_table"):
-        monkeypatch.setattr(datasheet, name, lambda cell, revision, name=name: f"{name} of {cell}")
+    for name in ("sizes_table", "area_table", "capacitance_table", "delay_table", "leakage_table", "stack_table",
+                 "sizing_table", "liberty_leakage_table"):
+        monkeypatch.setattr(datasheet, name, lambda cell, revision, *config, name=name: f"{name} of {cell}{config}")
 
 
 def test_tables_of_chox_and4b_have_no_penfield(study, other_tables):
     tables = datasheet.tables_of("chox_and4b", "abc1234")
-    assert sorted(tables) == ["area", "capacitance", "delay", "leakage", "sizes", "stack"]
-    assert tables["stack"] == "stack_table of chox_and4b"
+    assert sorted(tables) == ["area", "capacitance", "capacitance_5v0", "delay", "delay_5v0", "leakage",
+                              "leakage_5v0", "sizes", "sizing", "stack"]
+    assert tables["stack"] == "stack_table of chox_and4b()"
+    assert tables["delay_5v0"] == f"delay_table of chox_and4b({datasheet.CONFIG_5V0!r},)"
+
+
+def test_table_names_may_hold_digits():
+    text = "# cell\n<!-- table delay_5v0 -->\nold\n<!-- end table -->\n"
+    assert fill(text, {"delay_5v0": "new"}, "cell.md") == "# cell\n<!-- table delay_5v0 -->\nnew\n<!-- end table -->\n"
+
+
+# 5 V AND SIZING TABLES
+
+def body_cells(text):
+    return [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in table_lines(text)[2:]]
+
+
+def small_library(tmp_path, vdd=5.5):
+    # The characteriser's own writer makes the case, so a change to it shows here.
+    from test_characterise import small_views
+    from choxstack import characterise
+    from choxstack.spice import Corner
+
+    corner, cell, views = small_views()
+    corner = characterise.LibraryCorner(Corner("ff", "ff", vdd, 0.0), "chox_ff_case.lib")
+    text = characterise.liberty_text(corner, [views], characterise.Grid((0.3,), (10.0,)))
+    path = tmp_path / "chox_ff_case.lib"
+    path.write_text(text)
+    return path, cell
+
+
+def test_liberty_leakage_of_a_one_input_cell_fails(study, monkeypatch):
+    path, cell = small_library(study)
+    monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, config: path)
+    with pytest.raises(DatasheetError, match="leakage state '!?A' is not one of A, B, C and D"):
+        datasheet.liberty_leakage_table(cell.name, "abc1234", "nokit.toml")
+
+
+def test_liberty_leakage_by_hand(study, monkeypatch):
+    tmp_path = study
+    lines = ["library (case) {", "  nom_voltage : 5.5;", "  cell (chox_case) {"]
+    for key in range(16):
+        levels = f"{key:04b}"
+        when = "&".join(pin if level == "1" else f"!{pin}" for pin, level in zip("ABCD", levels))
+        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {key + 1.1};", "    }"]
+    lines += ["  }", "}"]
+    path = tmp_path / "case.lib"
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, config: path)
+    rows = body_cells(datasheet.liberty_leakage_table("chox_case", "abc1234", "nokit.toml"))
+    assert rows[0] == ["0000", f"{1.1 / 5.5:.4g}", "1.1"]  # P / VDD in pA from pW
+    assert rows[-1] == ["1111", f"{16.1 / 5.5:.4g}", "16.1"]
+    assert len(rows) == 16
+
+
+def test_liberty_leakage_missing_a_state_fails(study, monkeypatch):
+    tmp_path = study
+    lines = ["library (case) {", "  nom_voltage : 5.5;", "  cell (chox_case) {",
+             "    leakage_power () {", '      when : "!A&!B&!C&!D";', "      value : 1.0;", "    }", "  }", "}"]
+    path = tmp_path / "case.lib"
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, config: path)
+    with pytest.raises(DatasheetError, match="1 leakage states, not the 16"):
+        datasheet.liberty_leakage_table("chox_case", "abc1234", "nokit.toml")
+
+
+def test_sizing_table_by_hand(study):
+    names = {"mobility.r_3v3": 2.19, "stack.k2_n_3v3": 0.64, "stack.k4_n_3v3": 0.36, "stack.k2_p_3v3": 0.51,
+             "mobility.r_5v0": 1.9, "stack.k2_n_5v0": 0.68, "stack.k4_n_5v0": 0.42, "stack.k2_p_5v0": 0.54}
+    (study / "sizing_chox_case.txt").write_text("".join(f"{name} = {value}\n" for name, value in names.items()))
+    rows = body_cells(datasheet.sizing_table("chox_case", "abc1234"))
+    assert rows == [["3.3", "2.190", "0.640", "0.360", "0.510"], ["5.0", "1.900", "0.680", "0.420", "0.540"]]
+
+
+def test_sizing_table_without_a_figure_fails(study):
+    (study / "sizing_chox_case.txt").write_text("mobility.r_3v3 = 2.19\n")
+    with pytest.raises(DatasheetError, match="no stack.k2_n_3v3"):
+        datasheet.sizing_table("chox_case", "abc1234")
 
 
 def test_tables_of_chox_and4a_need_the_penfield_file(study, other_tables):

@@ -145,28 +145,28 @@ def test_rerun_step_with_garbled_netlist_fails_before_ngspice(tmp_path):
 def test_garbled_table_output_fails_with_deck_named(tmp_path, monkeypatch, netlist):
     stub_ngspice(tmp_path, monkeypatch, spice.FIGURES_BEGIN, "step0_i_vpwr = lots", spice.FIGURES_END)
     with pytest.raises(LeakageError,
-                       match=r"ff: .*leakage_chox_and4a_ff/deck\.spice: line 2: figure line not understood"):
+                       match=r"ff: .*leakage_chox_and4a_ff_3\.6v/deck\.spice: line 2: figure line not understood"):
         leakage.measure_table(AND4A, FF, netlist, tmp_path / "runs")
 
 
 def test_missing_table_output_fails_with_deck_named(tmp_path, monkeypatch, netlist):
     stub_ngspice(tmp_path, monkeypatch, spice.FIGURES_BEGIN, "step0_i_vpwr = 1e-13", spice.FIGURES_END)
     with pytest.raises(LeakageError,
-                       match=r"leakage_chox_and4a_ff/deck\.spice: figures not printed: step0_i_stack0"):
+                       match=r"leakage_chox_and4a_ff_3\.6v/deck\.spice: figures not printed: step0_i_stack0"):
         leakage.measure_table(AND4A, FF, netlist, tmp_path / "runs")
 
 
 def test_garbled_rerun_output_fails_with_deck_named(tmp_path, monkeypatch, netlist):
     stub_ngspice(tmp_path, monkeypatch, spice.FIGURES_BEGIN, "copy0_i_vpwr = 1e-13 A", spice.FIGURES_END)
     with pytest.raises(LeakageError,
-                       match=r"leakage_rerun_chox_and4a_ff/deck\.spice: line 2: figure line not understood"):
+                       match=r"leakage_rerun_chox_and4a_ff_3\.6v/deck\.spice: line 2: figure line not understood"):
         leakage.measure_copies(AND4A, FF, netlist, tmp_path / "runs")
 
 
 def test_missing_rerun_output_fails_with_deck_named(tmp_path, monkeypatch, netlist):
     stub_ngspice(tmp_path, monkeypatch, "ngspice-45 done")
     with pytest.raises(LeakageError,
-                       match=r"leakage_rerun_chox_and4a_ff/deck\.spice: figures not printed: copy0_i_vpwr"):
+                       match=r"leakage_rerun_chox_and4a_ff_3\.6v/deck\.spice: figures not printed: copy0_i_vpwr"):
         leakage.measure_copies(AND4A, FF, netlist, tmp_path / "runs")
 
 
@@ -478,12 +478,27 @@ def test_write_tables_writes_nothing_when_a_corner_fails(tmp_path, monkeypatch):
     ([AND4B, "--check"], "check_tables", AND4B),
 ])
 def test_main_runs_its_command_and_exits_on_failure(monkeypatch, arguments, command, cell):
-    def failing(name):
+    def failing(name, supply, names):
+        assert (supply, names) == ("3v3", ("tt", "ff"))
         raise LeakageError(f"{command} of {name} stopped")
 
     monkeypatch.setattr(leakage, command, failing)
     with pytest.raises(SystemExit, match=f"leakage: {command} of {cell} stopped"):
         leakage.main(arguments)
+
+
+def test_main_passes_the_supply_and_corner(monkeypatch):
+    asked = []
+    monkeypatch.setattr(leakage, "check_tables", lambda name, supply, names: asked.append((name, supply, names)))
+    leakage.main([AND4A, "--check", "--supply", "5v0", "--corner", "ff"])
+    assert asked == [(AND4A, "5v0", ("ff",))]
+
+
+def test_tables_of_another_supply_carry_it_in_their_name(tmp_path):
+    assert leakage.table_path(AND4A, "ff", tmp_path).name == "leakage_chox_and4a_ff.txt"
+    assert leakage.table_path(AND4A, "ff", tmp_path, "5v0").name == "leakage_chox_and4a_ff_5v0.txt"
+    corners = leakage._corners("5v0", ("ff",))
+    assert [(corner.name, corner.vdd, corner.temp) for corner in corners] == [("ff", 5.5, 0.0)]
 
 
 # PLANTED FAULT

@@ -229,7 +229,7 @@ def table_rows(figures, stacks, nodes, vdd, source):
 def measure_table(cell, corner, netlist=None, runs=RUNS, options=None):
     netlist = Path(netlist or netlist_path(cell))
     found = read_netlist(netlist, cell)
-    run_dir = Path(runs) / f"leakage_{cell}_{corner.name}"
+    run_dir = Path(runs) / f"leakage_{cell}_{corner.name}_{corner.vdd:g}v"
     deck = table_deck(corner, found, netlist.resolve(), options)
     try:
         figures = spice.run(run_dir, deck, table_figures(found.stack_names, found.nodes))
@@ -257,8 +257,9 @@ def format_table(table):
     return "\n".join(lines) + "\n"
 
 
-def table_path(cell, corner_name, study=STUDY):
-    return Path(study) / f"leakage_{cell}_{corner_name}.txt"
+def table_path(cell, corner_name, study=STUDY, supply=SUPPLY):
+    suffix = "" if supply == SUPPLY else f"_{supply}"
+    return Path(study) / f"leakage_{cell}_{corner_name}{suffix}.txt"
 
 
 def _setting(path, number, line, name):
@@ -370,7 +371,7 @@ def copy_currents(figures, vdd, source):
 def measure_copies(cell, corner, netlist=None, runs=RUNS, options=None):
     netlist = Path(netlist or netlist_path(cell))
     read_netlist(netlist, cell)
-    run_dir = Path(runs) / f"leakage_rerun_{cell}_{corner.name}"
+    run_dir = Path(runs) / f"leakage_rerun_{cell}_{corner.name}_{corner.vdd:g}v"
     try:
         figures = spice.run(run_dir, rerun_deck(corner, cell, netlist.resolve(), options), rerun_figures())
     except spice.SpiceError as error:
@@ -439,8 +440,8 @@ def check_corner(cell, corner, table_file, netlist=None, runs=RUNS, options=None
 
 # COMMAND
 
-def _corners():
-    return [spice.find_corner(SUPPLY, name) for name in CORNERS]
+def _corners(supply=SUPPLY, names=CORNERS):
+    return [spice.find_corner(supply, name) for name in names]
 
 
 def parallel(job, corners):
@@ -455,21 +456,21 @@ def parallel(job, corners):
     return results, errors
 
 
-def write_tables(cell, study=STUDY, netlist=None):
-    tables, errors = parallel(lambda corner: measure_table(cell, corner, netlist), _corners())
+def write_tables(cell, study=STUDY, netlist=None, supply=SUPPLY, names=CORNERS):
+    tables, errors = parallel(lambda corner: measure_table(cell, corner, netlist), _corners(supply, names))
     if errors:
         raise LeakageError("\n".join(errors))
     Path(study).mkdir(parents=True, exist_ok=True)
     for table in tables:
         text = format_table(table)
-        table_path(cell, table.corner, study).write_text(text)
+        table_path(cell, table.corner, study, supply).write_text(text)
         print(text, end="")
 
 
-def check_tables(cell, study=STUDY, netlist=None):
-    corners = _corners()
+def check_tables(cell, study=STUDY, netlist=None, supply=SUPPLY, names=CORNERS):
+    corners = _corners(supply, names)
     results, errors = parallel(
-        lambda corner: check_corner(cell, corner, table_path(cell, corner.name, study), netlist), corners)
+        lambda corner: check_corner(cell, corner, table_path(cell, corner.name, study, supply), netlist), corners)
     problems = errors + [problem for found in results for problem in found]
     if problems:
         for problem in problems:
@@ -484,12 +485,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m choxstack.study.leakage")
     parser.add_argument("cell", nargs="?", default=CELL, help=f"slice in build/extracted (default {CELL})")
     parser.add_argument("--check", action="store_true", help="rerun one copy per vector and compare")
+    parser.add_argument("--supply", default=SUPPLY, choices=sorted(spice.LIMITS), help=f"configuration (default {SUPPLY})")
+    parser.add_argument("--corner", action="append", dest="corners", metavar="NAME",
+                        help=f"corner of the configuration, again for more (default {' and '.join(CORNERS)})")
     arguments = parser.parse_args(argv)
+    names = tuple(arguments.corners or CORNERS)
     try:
         if arguments.check:
-            check_tables(arguments.cell)
+            check_tables(arguments.cell, supply=arguments.supply, names=names)
         else:
-            write_tables(arguments.cell)
+            write_tables(arguments.cell, supply=arguments.supply, names=names)
     except (LeakageError, spice.SpiceError) as error:
         sys.exit(f"leakage: {error}")
 

@@ -15,7 +15,7 @@ The slices built so far:
 
 Two commands do all the set-up on a fresh machine:
 
-    make          # builds the library (3.3 V configuration) and the study figures
+    make          # builds the library (3.3 V and 5 V configurations) and the study figures
     make test     # runs the tests, then signoff on what make built
 
 `make` creates the project's virtual environment in .venv and installs the package with its pins. `.ci/run` does the same from a clean clone and also installs the system packages that it needs.
@@ -36,7 +36,7 @@ Python packages are pinned in pyproject.toml. klayout is held below 0.30 because
 
 ## Sign-off
 
-`signoff run signoff/choxstack_3v3.toml` judges the library and ends with one verdict line. `signoff run signoff/choxstack_abutment.toml` judges chox_pairs, a test block in which every ordered pair of slices abuts once, for DRC, LVS, LEF and logic. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make test` prints after every run. Each row there gives the plain reason why a check, cell, figure or fault of the specification is not met or not built yet. No release is cut while the list holds a row.
+`signoff run signoff/choxstack_3v3.toml` and `signoff run signoff/choxstack_5v0.toml` judge the same slices with the Liberty, benches and rows of each supply, and each ends with one verdict line. The planted faults run in the 3.3 V configuration only. `signoff run signoff/choxstack_abutment.toml` judges chox_pairs, a test block in which every ordered pair of slices abuts once, for DRC, LVS, LEF and logic. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make test` prints after every run. Each row there gives the plain reason why a check, cell, figure or fault of the specification is not met or not built yet. No release is cut while the list holds a row.
 
 signoff's drc does not judge the implant, npc, hvntm and hvi enclosure rules of thick-oxide layouts. rules/hv_extra.drc, our own KLayout deck, checks them on every finished GDS in build/gds (`make rules`, part of `make test`), and signoff/pending carries a row that says so.
 
@@ -53,11 +53,11 @@ For each cell, `make CELL` runs these steps:
 
 ## Characterisation
 
-`signoff extract` writes build/extracted/CELL.spice, the netlist with parasitics that signoff itself simulates. choxstack/characterise.py runs one ngspice process per cell and corner on it and writes build/lib/chox_CORNER.lib for the tt, ss and ff corners of the 3.3 V specification. The grid is 5 input transitions by 5 loads, with one transient per grid point and input carrying both output edges. `make views` copies the Liberty to lib/, and signoff compares the two. The specify block of cells/CELL.v is generated from the committed tt Liberty at 0.3 ns and 10 fF by `make specify`.
+`signoff extract` writes build/extracted/CELL.spice, the netlist with parasitics that signoff itself simulates. choxstack/characterise.py runs one ngspice process per cell and corner on it and writes build/lib/chox_CORNER.lib for the tt, ss and ff corners of each configuration (chox_tt_025C_3v30, chox_ss_125C_3v00 and chox_ff_000C_3v60 at 3.3 V, chox_tt_025C_5v00, chox_ss_125C_4v50 and chox_ff_000C_5v50 at 5 V), with the same grid at both supplies and the time of each process and configuration printed. The grid is 5 input transitions by 5 loads, with one transient per grid point and input carrying both output edges. `make views` copies the Liberty to lib/, and signoff compares the two. The specify block of cells/CELL.v is generated from the committed tt Liberty at 0.3 ns and 10 fF by `make specify`.
 
 ## Study
 
-`make study` prints the figures of the study from build/study/: the sizing of each cell, the leakage of all 16 input vectors of each cell at tt and ff with the sleep vector marked, the stack factors, and the Penfield-Rubenstein estimate of the NAND4 fall beside its simulation. `make check-leakage` reruns every vector in a copy of the cell with its own supply and fails on a row that moved or a sleep mark on another vector. `make datasheet` writes the generated tables of doc/datasheets/CELL.md, each naming the files and the commit it was made from.
+`make study` prints the figures of the study from build/study/: the sizing of each cell, the leakage of all 16 input vectors of each cell at tt and ff with the sleep vector marked, the stack factors, and the Penfield-Rubenstein estimate of the NAND4 fall beside its simulation. `make check-leakage` reruns every vector in a copy of the cell with its own supply and fails on a row that moved or a sleep mark on another vector. A's table and rerun also run at ff 5.5 V, the sleep corner of the 5 V configuration. `make datasheet` writes the generated tables of doc/datasheets/CELL.md, each naming the files and the commit it was made from.
 
 The sizing study (choxstack/study/sizing.py, build/study/sizing_CELL.txt) measures the mobility ratio r and the stack ratios k_2 and k_4 of the NMOS and k_2 of the PMOS at 3.3 V and 5 V. It sizes each cell on the load of its latest extraction: junction area and perimeter scale with the trial widths, fingers are split as the layout splits them, and the extracted wiring is kept. r k_4 (A) or r k_2 (B) gives the starting first-stage PMOS, equal stage efforts give the second stage (B's NOR2 PMOS at r / k_2 of the PMOS times its NMOS), and the first-stage PMOS is then set until the worst rise and the worst fall of the contending inputs agree at ss 3.0 V, where the delay limit binds (input A in chox_and4a, A and B in chox_and4b). B is sized to A's rows, so that the comparison is fair. C and D take A's committed widths (C with every PMOS as wide as its stage's NMOS), and the study prints them with their predicted and extracted delays. Every candidate is judged against the delay, input capacitance and D-input balance rows of both locked limits files, each tightened by 4 %, and the narrowest that meets all of them is printed with its predicted delay for every arc beside the extracted one. Each CDL is written by hand, and a test holds it within 0.02 um of the printed widths with the same finger counts. After a change to the cell, lay it out, extract it and run the study again until the widths hold.
 
@@ -73,7 +73,8 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | --- | --- |
 | all (default) | library, abutment block and study |
 | chox_and4a to chox_and4d | build/gds/CELL.gds and build/lef/CELL.lef |
-| library, 3v3 | every cell of the 3.3 V configuration, with its Liberty |
+| library | both configurations |
+| 3v3, 5v0 | every cell of one configuration, with its Liberty |
 | characterise | build/lib/*.lib from the extracted netlists |
 | bench-characterise | times the characterisation and counts its ngspice processes and transients |
 | specify | rewrites the generated specify block of each cell's Verilog |
