@@ -449,7 +449,7 @@ def test_run_that_does_not_converge_names_the_arc(cell, tmp_path):
                        match=r"chox_and4a at ff, C to X at 0.3 ns and 10 fF: .*not measured"):
         characterise.characterise_cell(cell, CORNERS[2], OPTIONS, SPEC_POINT, tmp_path, "case",
                                        CASES / "no_solution_on_c.spice", KIT)
-    log = (tmp_path / "case_chox_and4a_ff" / "deck.log").read_text()
+    log = (tmp_path / f"case_chox_and4a_{Path(CORNERS[2].library).stem}" / "deck.log").read_text()
     assert "timestep too small" in log.lower()
 
 
