@@ -14,7 +14,7 @@ LEAKAGE_TABLES := $(foreach cell,$(CELLS),build/study/leakage_$(cell)_tt.txt bui
 STACK_REPORTS := $(foreach cell,$(CELLS),build/study/stack_$(cell)_tt.txt build/study/stack_$(cell)_ff.txt)
 LEAKAGE_SOURCES := choxstack/study/leakage.py choxstack/study/topology.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 
-.PHONY: all library study 3v3 5v0 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) views test pytest rules signoff pending clean
+.PHONY: all library study report corners 3v3 5v0 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) views test pytest rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -112,6 +112,16 @@ check-leakage: $(LEAKAGE_TABLES) build/study/leakage_chox_and4a_ff_5v0.txt
 
 study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt build/study/late_input_ss.txt build/study/leakage_chox_and4a_ff_5v0.txt build/study/hand_model.txt
 
+# Every slice's bench at sf and fs (0 C, 3.6 V) and ff (125 C, 3.6 V); about 70 s on 2 cores.
+build/study/corners.txt: $(foreach cell,$(CELLS),build/extracted/$(cell).spice benches/$(cell:chox_%=%).sp) choxstack/report.py choxstack/spice.py $(CONFIG_3V3) $(VENV)/.installed
+	$(PY) -m choxstack.report --corners
+
+corners: build/study/corners.txt
+
+# Writes doc/comparison.md and its plots and prints the misses; on a committed tree the commit it names holds the sources.
+report: study corners
+	$(PY) -m choxstack.report
+
 # Rewrites the generated tables of each datasheet; run it on a committed tree, so the commit it names holds the sources.
 datasheet: library study
 	$(PY) -m choxstack.datasheet $(CELLS)
@@ -136,7 +146,7 @@ pending:
 	@echo "== signoff/pending =="
 	@cat signoff/pending
 
-test: pytest rules signoff
+test: pytest rules signoff report
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the plan's design review (R1 to R12), the cases of its second review (S1 and S2), the miss of the first build (B1) and the findings of the review after it (T1, T2 and T5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
+This table follows the findings of the plan's design review (R1 to R12), the cases of its second review (S1 and S2), the miss of the first build (B1) and the findings of the review after it (T1, T2, T4 and T5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -126,6 +126,11 @@ Miss of the first build and the review after it
      - high
      - The study reads both locked limits files and judges every candidate on the delay at tt and ss, the input capacitance and the D-input balance at tt, at 3.3 V and at 5 V, each limit tightened by 4 %.
      - tests/test_sizing.py reads the rows of both files. The bench run by hand on the resized extraction (`signoff sim` with the 5 V limits at the commit that resized it) gave 0.329 ns, balance 0.922 and 4.40 fF at tt 5.0 V and 0.414 ns at ss 4.5 V, inside every 5 V limit. The 5 V configuration itself is not built yet.
+   * - T4
+     - The hand-model ranking cannot tell A from D, because D is A with its pins renamed, and their order on every figure but the late-input delay is the parasitic noise of routing.
+     - medium
+     - choxstack/report.py ranks the slices by the hand model and by the extraction with a tolerance of 1 %: figures within it are a tie, which matches either order, and a slice is a miss only where the two put it on opposite sides of another slice by more than the tolerance. The late-input delay, the one figure that separates A and D, is in the hand model and the ranking.
+     - tests/test_report.py gives the ranking unequal values in both orders for every figure, ties just inside and just outside the tolerance, and a missing figure, which fails the report. doc/comparison.md lists the misses of each CI run; at the commit that added this row they were C and D on the late-input delay, where the hand model counts D's stack nodes, charged to about 2.3 V, as fully charged.
    * - T5
      - Variant B routed at the shared height only with lclayout's SMT placer, which calls its solver with no step limit, so CI could not bound its layout time by a count.
      - medium

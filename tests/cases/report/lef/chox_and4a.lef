@@ -1,0 +1,5 @@
+MACRO chox_and4a
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 6.000 BY 5.600 ;
+END chox_and4a

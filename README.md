@@ -63,6 +63,8 @@ The sizing study (choxstack/study/sizing.py, build/study/sizing_CELL.txt) measur
 
 The late-input study (choxstack/study/late_input.py, build/study/late_input_ss.txt) tells A from D, whose stack is reversed, at ss 3.0 V. Input D rises last with A, B and C high, and one ngspice process gives the delay to X and the fall of the NAND4 output for both extracted cells. Beside each fall stands a Penfield-Rubenstein estimate over the nodes that start charged, which are the NAND4 output in A and also every stack node in D ("Body Effect" and "Switch-Level RC Models" in "Circuit Characterization and Performance Estimation"). Each stack device's equivalent resistance is measured at the source-to-body voltage that the cell's operating point gives it, and node capacitance is counted as in the Penfield study. Wire resistance is left out, because the extracted netlists that both the estimate and the simulation use carry none.
 
+The hand model (choxstack/study/hand_model.py, build/study/hand_model.txt) predicts each slice's delay and late-input delay at ss, sleep current at ff, input capacitance at tt, area and energy per output transition from SKY130 values that it measures, in the terms of the reference notes. `make report` writes doc/comparison.md: every figure of the four slices beside the hand model, the two rankings, with figures within 1 % of each other a tie, the list of slices whose ranks differ (a miss never fails CI), sky130_fd_sc_hd__and4_1 at 1.8 V as thin-oxide context, the corner tables of `make corners` and two plots. CI runs both.
+
 benches/and4a.sp is the bench behind A's specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners. benches/and4b.sp, and4c.sp and and4d.sp are the same deck for the rivals and measure their stretch rows.
 
 slice.toml names the generator of each cell. A cell that lclayout cannot place or route is drawn by a generator of our own, and slice.toml gives the reason. doc/layout_notes.md records each lclayout run.
@@ -81,10 +83,12 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | study | build/study/, the sizing study, leakage table, stack factors and Penfield-Rubenstein estimate |
 | check-leakage | the per-vector rerun of the leakage table |
 | datasheet | the generated tables of doc/datasheets/*.md |
+| corners | build/study/corners.txt, every slice's bench at sf and fs (0 C, 3.6 V) and ff (125 C, 3.6 V) |
+| report | doc/comparison.md and its two plots, and prints the misses of the hand model |
 | abutment | build/gds/chox_pairs.gds, every ordered pair of slices side by side |
 | views | copies the rebuilt LEF and Liberty to lef/ and lib/ |
 | rules | the own thick-oxide rule deck on every build/gds file |
-| test | pytest, the own rule deck, then signoff |
+| test | pytest, the own rule deck, signoff, then the report |
 | signoff | `signoff run` on both configurations, then the pending list |
 
 ## Repository
