@@ -533,17 +533,6 @@ def test_non_positive_off_current_fails():
         hand_model.read_leakage(figures, FF, [NFET_SINGLE, AND4B_PFET])
 
 
-@pytest.fixture()
-def fake_ngspice(tmp_path, monkeypatch):
-    def install(script):
-        bin_dir = tmp_path / "bin"
-        bin_dir.mkdir(exist_ok=True)
-        shutil.copy(CASES / script, bin_dir / "ngspice")
-        (bin_dir / "ngspice").chmod(0o755)
-        monkeypatch.setenv("PATH", str(bin_dir))
-    return install
-
-
 @pytest.mark.parametrize("script, message", [
     ("ngspice_garbled", "figure line not understood"),
     ("ngspice_silent", "figures not printed: "),
@@ -553,7 +542,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     ("ngspice_failed", r"line 2: tran simulation\(s\) aborted"),
 ])
 def test_bad_ngspice_output_fails(cells, fake_ngspice, tmp_path, script, message):
-    fake_ngspice(script)
+    fake_ngspice(CASES / script)
     with pytest.raises(spice.SpiceError, match=rf"hand_model_\w+/deck\.spice.*{message}"):
         hand_model.measure(list(cells.values()), tmp_path / "runs")
 

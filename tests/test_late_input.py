@@ -232,24 +232,13 @@ def test_output_falling_before_the_input_fails(case_cells):
         late_input.read_simulation(spice.Figures(values, "deck"), case_cells, 3.0)
 
 
-@pytest.fixture()
-def fake_ngspice(tmp_path, monkeypatch):
-    def install(script):
-        bin_dir = tmp_path / "bin"
-        bin_dir.mkdir(exist_ok=True)
-        shutil.copy(CASES / script, bin_dir / "ngspice")
-        (bin_dir / "ngspice").chmod(0o755)
-        monkeypatch.setenv("PATH", str(bin_dir))
-    return install
-
-
 @pytest.mark.parametrize("script, message", [
     ("ngspice_garbled", "figure line not understood"),
     ("ngspice_silent", "figures not printed: late_chox_and4a"),
     ("ngspice_failed_measure", "measure  late_chox_and4a  trig.TARG. : out of interval"),
 ])
 def test_bad_ngspice_output_fails(case_cells, fake_ngspice, tmp_path, script, message):
-    fake_ngspice(script)
+    fake_ngspice(CASES / script)
     with pytest.raises(spice.SpiceError, match=rf"cells/deck\.spice.*{message}"):
         late_input.simulate(SS, case_cells, tmp_path / "cells")
 

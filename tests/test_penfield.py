@@ -216,23 +216,12 @@ def test_extracted_stack_found_by_nets(extracted):
 
 # NGSPICE OUTPUT
 
-@pytest.fixture()
-def fake_ngspice(tmp_path, monkeypatch):
-    def install(script):
-        bin_dir = tmp_path / "bin"
-        bin_dir.mkdir(exist_ok=True)
-        shutil.copy(CASES / script, bin_dir / "ngspice")
-        (bin_dir / "ngspice").chmod(0o755)
-        monkeypatch.setenv("PATH", str(bin_dir))
-    return install
-
-
 @pytest.mark.parametrize("script, message", [
     ("ngspice_garbled", "figure line not understood"),
     ("ngspice_silent", "not printed"),
 ])
 def test_device_step_fails_on_bad_output(extracted, fake_ngspice, tmp_path, script, message):
-    fake_ngspice(script)
+    fake_ngspice(CASES / script)
     with pytest.raises(spice.SpiceError, match=rf"devices/deck\.spice.*{message}"):
         penfield.measure_devices(TT, extracted, tmp_path / "devices")
 
@@ -242,7 +231,7 @@ def test_device_step_fails_on_bad_output(extracted, fake_ngspice, tmp_path, scri
     ("ngspice_silent", "not printed"),
 ])
 def test_fall_step_fails_on_bad_output(extracted, fake_ngspice, tmp_path, script, message):
-    fake_ngspice(script)
+    fake_ngspice(CASES / script)
     with pytest.raises(spice.SpiceError, match=rf"fall/deck\.spice.*{message}"):
         penfield.simulate_fall(TT, extracted, tmp_path / "fall")
 
