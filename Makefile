@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := chox_and4a chox_and4b chox_and4c chox_and4d
+TILES := chox_and4a_tile4
 CONFIG_3V3 := signoff/choxstack_3v3.toml
 CONFIG_5V0 := signoff/choxstack_5v0.toml
 CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
@@ -14,7 +15,7 @@ LEAKAGE_TABLES := $(foreach cell,$(CELLS),build/study/leakage_$(cell)_tt.txt bui
 STACK_REPORTS := $(foreach cell,$(CELLS),build/study/stack_$(cell)_tt.txt build/study/stack_$(cell)_ff.txt)
 LEAKAGE_SOURCES := choxstack/study/leakage.py choxstack/study/topology.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 
-.PHONY: all library study report corners 3v3 5v0 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) views test pytest rules signoff pending clean
+.PHONY: all library study report corners 3v3 5v0 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) $(TILES) views test pytest rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -34,34 +35,41 @@ build/gds/%.gds: cells/%.cdl $(LAYOUT_SOURCES) $(VENV)/.installed
 build/lef/%.lef: build/gds/%.gds cells/%.v choxstack/layout/lef.py $(VENV)/.installed
 	$(PY) -m choxstack.layout.lef $* --gds $< --out $@
 
-$(CELLS): %: build/gds/%.gds build/lef/%.lef
+# A tile places its finished slices as they are, so it has a rule of its own.
+build/gds/chox_and4a_tile4.gds: build/gds/chox_and4a.gds tech/slice.toml choxstack/layout/tile.py choxstack/layout/template.py choxstack/layout/layers.py choxstack/layout/finish.py $(VENV)/.installed
+	$(PY) -m choxstack.layout.tile chox_and4a_tile4
+
+$(CELLS) $(TILES): %: build/gds/%.gds build/lef/%.lef
 
 library: 3v3 5v0
-3v3: $(CELLS) $(LIBS_3V3)
-5v0: $(CELLS) $(LIBS_5V0)
+3v3: $(CELLS) $(TILES) $(LIBS_3V3)
+5v0: $(CELLS) $(TILES) $(LIBS_5V0)
 
 # EXTRACTION AND CHARACTERISATION
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract $(CONFIG_3V3) $*
 
-$(LIBS_3V3) &: $(foreach cell,$(CELLS),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
+build/extracted/chox_and4a_tile4.spice: cells/chox_and4a.cdl
+
+$(LIBS_3V3) &: $(foreach cell,$(CELLS) $(TILES),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 	$(PY) -m choxstack.characterise --config $(CONFIG_3V3)
 
-$(LIBS_5V0) &: $(foreach cell,$(CELLS),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_5V0) signoff/choxstack_5v0.limits.toml $(VENV)/.installed
+$(LIBS_5V0) &: $(foreach cell,$(CELLS) $(TILES),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_5V0) signoff/choxstack_5v0.limits.toml $(VENV)/.installed
 	$(PY) -m choxstack.characterise --config $(CONFIG_5V0)
 
 characterise: $(LIBS_3V3) $(LIBS_5V0)
 
-bench-characterise: $(foreach cell,$(CELLS),build/extracted/$(cell).spice) $(VENV)/.installed
+bench-characterise: $(foreach cell,$(CELLS) $(TILES),build/extracted/$(cell).spice) $(VENV)/.installed
 	$(PY) -m choxstack.characterise --bench
 
 # Rewrites the generated specify block of each cell's Verilog from the committed tt Liberty.
 specify: $(VENV)/.installed
-	$(foreach cell,$(CELLS),$(PY) -m choxstack.specify $(cell);)
+	$(foreach cell,$(CELLS) $(TILES),$(PY) -m choxstack.specify $(cell);)
 
 # The test block abuts every ordered pair of slices.
-build/gds/chox_pairs.gds: $(foreach cell,$(CELLS),build/gds/$(cell).gds cells/$(cell).cdl cells/$(cell).v) choxstack/layout/abutment.py
-	$(PY) -m choxstack.layout.abutment $(CELLS)
+# The tile stands between two chox_and4a, so A leads the list.
+build/gds/chox_pairs.gds: $(foreach cell,$(CELLS) $(TILES),build/gds/$(cell).gds cells/$(cell).cdl cells/$(cell).v) choxstack/layout/abutment.py choxstack/cdl.py
+	$(PY) -m choxstack.layout.abutment $(CELLS) --tile chox_and4a_tile4
 
 build/abutment/chox_pairs.lef: build/gds/chox_pairs.gds choxstack/layout/lef.py
 	$(PY) -m choxstack.layout.lef chox_pairs --gds $< --verilog build/abutment/chox_pairs.v --out $@
@@ -69,7 +77,7 @@ build/abutment/chox_pairs.lef: build/gds/chox_pairs.gds choxstack/layout/lef.py
 abutment: build/abutment/chox_pairs.lef
 
 # Copies the rebuilt LEF and Liberty over the committed ones, for a commit after a change.
-views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) $(LIBS_3V3) $(LIBS_5V0)
+views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS) $(TILES))) $(LIBS_3V3) $(LIBS_5V0)
 	cp $(filter build/lef/%,$^) lef/
 	cp $(filter build/lib/%,$^) lib/
 

@@ -224,3 +224,14 @@ def read_cdl(path):
 
 def read_netlist(path, cell):
     return _subcircuits(path, cell)[cell]
+
+
+# Only the .SUBCKT line is read, so a schematic made of subcircuit instances,
+# which read_cdl refuses, serves too.
+def subcircuit_ports(path, cell):
+    path = Path(path)
+    for _, line in _statements(path, _text(path)):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            return tuple(word for word in words[2:] if "=" not in word)
+    raise CdlError(f"{path}: no subcircuit {cell}")

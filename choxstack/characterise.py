@@ -3,10 +3,11 @@ import itertools
 import os
 import re
 import sys
+import textwrap
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from choxstack import spice
@@ -33,14 +34,38 @@ DELAY_SHARE = 0.5
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 SETTLED_SHARE = 0.01  # of the swing, left at the end of an edge's window
+# An output that holds its level while another switches is still pushed off
+# its rail while the edge lasts. The tile's EN bus crosses the X pins with up to
+# 0.036 fF of coupling in the extraction, and EN's sharp rise lifts an idle
+# output by 30 mV at ss 3.0 V and 1 fF. Such a glitch may reach this share of
+# the swing, the band of signoff's logic check, and the output must be back
+# within SETTLED_SHARE of its rail at the end of each window.
+GLITCH_SHARE = 0.1
 
 # TRANSIENT
 START_NS = 1.0
-SETTLE_NS = 6.0  # after each ramp, before the next edge or the end
+# The output settles after each ramp for a time that grows with its load.
+# With an 8 ns window at tt and ss of both supplies, the slowest to come within
+# 1 % of its rail was chox_and4c's A to X at ss 3.0 V, after 0.69 ns at 1 fF,
+# 1.37 ns at 10 fF and 4.46 ns at 50 fF. The window below is at least 1.34
+# times that at every load, and the rail checks of step_problem fail a step
+# whose output is still moving at its end. Against the 6 ns window used
+# before, the four slices' delays moved by at most 0.5 % and their slews by
+# 0.01 % in all six corners, and energies came out up to 2.6 % lower where
+# the window is shortest (chox_and4a, A falling in 0.03 ns into 1 fF at ss
+# 3.0 V), because some supply charge still flows after the window closes.
+SETTLE_BASE_NS = 1.0
+SETTLE_PER_FF_NS = 0.1
 STEP_NS = 0.002  # largest time step, as 5 ps puts 0.4 % on the fastest transitions
 END_SHARE = 1e-3  # of the stop time, as figures print with six digits
 
 STEP_MARK = "@@ step "
+
+# LEAKAGE
+# A cell of up to four inputs lists every input state. The tile's 13 inputs would
+# take 8192 operating points per corner, about 40 minutes of CI over six corners,
+# so wider cells list the few states of leakage_states instead.
+FULL_LEAKAGE_INPUTS = 4
 
 
 class CharacteriseError(Exception):
@@ -64,8 +89,23 @@ class Grid:
     def points(self):
         return itertools.product(enumerate(self.transitions), enumerate(self.loads))
 
+    @property
+    def size(self):
+        return f"{len(self.transitions)}x{len(self.loads)}"
+
 
 GRID = Grid(TRANSITIONS_NS, LOADS_FF)
+
+# The tile has 16 arcs on a netlist four slices large, so 5 by 5 would cost 400
+# transients against a slice's 100. It takes the ends of the slices' grid and the
+# spec point, 144 transients, to keep the library build within CI's time, and
+# Liberty interpolates it more coarsely.
+TILE_GRID = Grid((0.03, 0.3, 2.0), (1.0, 10.0, 50.0))
+CELL_GRIDS = {"chox_and4a_tile4": TILE_GRID}
+
+
+def cell_grid(cell):
+    return CELL_GRIDS.get(cell.name, GRID)
 
 
 @dataclass(frozen=True)
@@ -75,25 +115,80 @@ class LibraryCorner:
 
 
 @dataclass(frozen=True)
+class Arc:
+    name: str  # the input, or input and output where the cell has several outputs
+    pin: str
+    output: str
+    side: dict  # every other input: level
+    quiet: tuple  # (other output, level it holds)
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     ports: tuple  # subcircuit order
     inputs: tuple
-    output: str
-    function: str  # Liberty syntax
-    side_states: dict  # input: {other input: level}
+    outputs: tuple
+    functions: dict  # output: Liberty syntax
+    side_states: dict  # output: {input it depends on: {other such input: level}}
     area: float  # um2
+    logic: dict = None  # output: evaluate(state), needed with several outputs
+    arcs: dict = field(init=False, repr=False, compare=False)  # name: Arc
+
+    # A cell with one output may give it, its function and its side states bare.
+    def __post_init__(self):
+        if isinstance(self.outputs, str):
+            output = self.outputs
+            object.__setattr__(self, "outputs", (output,))
+            object.__setattr__(self, "functions", {output: self.functions})
+            object.__setattr__(self, "side_states", {output: self.side_states})
+        object.__setattr__(self, "arcs", self._arcs())
+
+    @property
+    def output(self):
+        if len(self.outputs) != 1:
+            raise CharacteriseError(f"{self.name} has {len(self.outputs)} outputs")
+        return self.outputs[0]
+
+    @property
+    def function(self):
+        return self.functions[self.output]
+
+    # Inputs that do not reach the arc's output are held low, so that no other
+    # output switches with it and the arc's energy charges one load.
+    def _arcs(self):
+        arcs = {}
+        for output in self.outputs:
+            for pin, levels in self.side_states[output].items():
+                name = pin if len(self.outputs) == 1 else f"{pin}_{output}"
+                side = {other: levels.get(other, 0) for other in self.inputs if other != pin}
+                quiet = []
+                for other in self.outputs:
+                    if other == output:
+                        continue
+                    if self.logic is None:
+                        raise CharacteriseError(f"{self.name}: no logic for {other}")
+                    before = self.logic[other]({**side, pin: 0})
+                    if self.logic[other]({**side, pin: 1}) != before:
+                        raise CharacteriseError(f"{self.name}: {pin} to {output} also switches {other}")
+                    quiet.append((other, before))
+                arcs[name] = Arc(name, pin, output, side, tuple(quiet))
+        return arcs
+
+    def pin_arcs(self, pin):
+        return [arc for arc in self.arcs.values() if arc.pin == pin]
 
 
 @dataclass
 class CellViews:
     cell: Cell
     corner: LibraryCorner
-    timing: dict  # input: {table: rows}, ns
-    energy: dict  # input: {"rise_power" or "fall_power": rows}, fJ
+    timing: dict  # arc name: {table: rows}, ns
+    energy: dict  # arc name: {"rise_power" or "fall_power": rows}, fJ
     capacitance: dict  # input: (rise, fall), fF
     leakage: dict  # input levels: pW
     transients: int
+    grid: Grid = None  # the cell's own grid when not given
 
 
 # CONFIGURATION
@@ -185,20 +280,34 @@ def read_cell(config, name):
     if sorted(ports) != sorted(directions):
         raise CharacteriseError(f"{config}: ports of {name} differ from those of {verilog}")
     inputs = tuple(port for port in ports if directions[port] == "INPUT")
-    outputs = [port for port in ports if directions[port] == "OUTPUT"]
-    if len(outputs) != 1 or not inputs or {SUPPLY, GROUND} - set(ports):
-        raise CharacteriseError(f"{verilog}: {name} needs inputs, one output, {SUPPLY} and {GROUND}")
-    output = outputs[0]
+    outputs = tuple(port for port in ports if directions[port] == "OUTPUT")
+    if not outputs or not inputs or {SUPPLY, GROUND} - set(ports):
+        raise CharacteriseError(f"{verilog}: {name} needs inputs, an output, {SUPPLY} and {GROUND}")
 
-    function, evaluate = read_function(verilog, name, output, inputs)
+    functions = {}
+    states = {}
+    logic = {}
+    for output in outputs:
+        function, evaluate = read_function(verilog, name, output, inputs)
+        named = set(re.findall(r"\w+", function))
+        support = tuple(pin for pin in inputs if pin in named)
+        source = name if len(outputs) == 1 else f"{name} {output}"
+        functions[output] = function
+        states[output] = side_states(source, support, evaluate)
+        logic[output] = evaluate
+    unused = [pin for pin in inputs if not any(pin in states[output] for output in outputs)]
+    if unused:
+        raise CharacteriseError(f"{verilog}: no output of {name} depends on {', '.join(unused)}")
+
     return Cell(
         name=name,
         ports=ports,
         inputs=inputs,
-        output=output,
-        function=function,
-        side_states=side_states(name, inputs, evaluate),
+        outputs=outputs,
+        functions=functions,
+        side_states=states,
         area=read_area(lef, name),
+        logic=logic,
     )
 
 
@@ -249,8 +358,8 @@ def parse_function(expression, inputs, source):
     return f"({expression.replace('~', '!')})", evaluate
 
 
-# Each arc is taken in the one side state that lets its input through, so a
-# cell whose input passes in several states, or inverted, is refused.
+# Each arc is taken in the one side state that lets its input through, so an
+# output that an input passes in several states, or inverted, is refused.
 def side_states(cell, inputs, evaluate):
     states = {}
     for pin in inputs:
@@ -328,44 +437,81 @@ def check_netlist(path, cell, ports):
 
 # STEPS
 
+def settle_ns(load):
+    return SETTLE_BASE_NS + SETTLE_PER_FF_NS * load
+
+
 @dataclass(frozen=True)
 class Step:
-    pin: str
+    arc: str
     row: int
     column: int
     transition: float  # ns, 20 % to 80 %
     load: float  # fF
+    quiet: tuple = ()  # (other output, level it must hold)
 
     @property
     def key(self):
-        return f"{self.pin.lower()}_{self.row}_{self.column}"
+        return f"{self.arc.lower()}_{self.row}_{self.column}"
 
     @property
     def ramp(self):
         return self.transition / (SLEW_HIGH - SLEW_LOW)
 
     @property
+    def settle(self):
+        return settle_ns(self.load)
+
+    @property
     def fall_start(self):
-        return START_NS + self.ramp + SETTLE_NS
+        return START_NS + self.ramp + self.settle
 
     @property
     def stop(self):
-        return self.fall_start + self.ramp + SETTLE_NS
+        return self.fall_start + self.ramp + self.settle
 
     def describe(self, cell):
-        return f"{self.pin} to {cell.output} at {self.transition:g} ns and {self.load:g} fF"
+        arc = cell.arcs[self.arc]
+        return f"{arc.pin} to {arc.output} at {self.transition:g} ns and {self.load:g} fF"
 
 
 def arc_steps(cell, grid):
     return [
-        Step(pin, row, column, transition, load)
-        for pin in cell.inputs
+        Step(arc.name, row, column, transition, load, arc.quiet)
+        for arc in cell.arcs.values()
         for (row, transition), (column, load) in grid.points()
     ]
 
 
+def shared_inputs(cell):
+    return [pin for pin in cell.inputs if len(cell.pin_arcs(pin)) > 1]
+
+
 def leakage_states(cell):
-    return list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    if len(cell.inputs) <= FULL_LEAKAGE_INPUTS:
+        return list(itertools.product((0, 1), repeat=len(cell.inputs)))
+
+    # All low, all high, each output alone high with its own inputs, and every
+    # output low with only the shared inputs low
+    shared = shared_inputs(cell)
+    states = [tuple(0 for _ in cell.inputs), tuple(1 for _ in cell.inputs)]
+    for output in cell.outputs:
+        states.append(tuple(int(pin in cell.side_states[output]) for pin in cell.inputs))
+    states.append(tuple(int(pin not in shared) for pin in cell.inputs))
+    return list(dict.fromkeys(states))
+
+
+def arc_state(cell, arc, level):
+    return tuple(level if pin == arc.pin else arc.side[pin] for pin in cell.inputs)
+
+
+# The states of Liberty, then those before and after each arc's edges, whose
+# leakage comes off the arc's energy.
+def measured_states(cell):
+    states = leakage_states(cell)
+    for arc in cell.arcs.values():
+        states += [arc_state(cell, arc, 0), arc_state(cell, arc, 1)]
+    return list(dict.fromkeys(states))
 
 
 def state_key(levels):
@@ -391,7 +537,7 @@ def _node(cell, port):
         return "vpwr"
     if port == GROUND:
         return "0"
-    return f"{'out' if port == cell.output else 'in'}_{port.lower()}"
+    return f"{'out' if port in cell.outputs else 'in'}_{port.lower()}"
 
 
 def _steady(level, vdd):
@@ -405,12 +551,17 @@ def _edges(step, vdd):
     return "[ " + " ".join(f"{_seconds(moment)} {level:g}" for moment, level in points) + " ]"
 
 
+def _load(output):
+    return f"cload_{output.lower()}"
+
+
 def step_commands(cell, corner, step):
     vdd = corner.vdd
     key = step.key
-    source = f"v{step.pin.lower()}"
-    pin = _node(cell, step.pin)
-    out = _node(cell, cell.output)
+    arc = cell.arcs[step.arc]
+    source = f"v{arc.pin.lower()}"
+    pin = _node(cell, arc.pin)
+    out = _node(cell, arc.output)
     half = DELAY_SHARE * vdd
     low = SLEW_LOW * vdd
     high = SLEW_HIGH * vdd
@@ -419,12 +570,12 @@ def step_commands(cell, corner, step):
     stop = _seconds(step.stop)
     lines = [f'echo "{STEP_MARK}{step.describe(cell)}"', "destroy all"]
     for other in cell.inputs:
-        if other == step.pin:
+        if other == arc.pin:
             lines.append(f"alter @{source}[pwl] = {_edges(step, vdd)}")
         else:
-            lines.append(f"alter @v{other.lower()}[pwl] = {_steady(cell.side_states[step.pin][other], vdd)}")
+            lines.append(f"alter @v{other.lower()}[pwl] = {_steady(arc.side[other], vdd)}")
+    lines += [f"alter {_load(output)} = {step.load * 1e-15:g}" for output in cell.outputs]
     lines += [
-        f"alter cload = {step.load * 1e-15:g}",
         spice.transient(step.stop, STEP_NS * 1e3, reset=False),
         f"meas tran {key}_delay_rise trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} rise=1",
         f"meas tran {key}_delay_fall trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} fall=1",
@@ -437,14 +588,24 @@ def step_commands(cell, corner, step):
         f"meas tran {key}_high find v({out}) at={fall}",
         f"let {key}_end = time[length(time) - 1]",
         f"let {key}_low = v({out})[length(time) - 1]",
-        spice.echo_figures({name: name for name in step_figures(step)}),
     ]
+    for output, level in step.quiet:
+        node = _node(cell, output)
+        name = f"{key}_quiet_{output.lower()}"
+        lines += [
+            f"meas tran {name} {'min' if level else 'max'} v({node})",
+            f"meas tran {name}_fall find v({node}) at={fall}",
+            f"let {name}_end = v({node})[length(time) - 1]",
+        ]
+    lines.append(spice.echo_figures({name: name for name in step_figures(step)}))
     return lines
 
 
 def step_figures(step):
     names = ["delay_rise", "delay_fall", "slew_rise", "slew_fall", "supply_rise", "supply_fall",
              "input_rise", "input_fall", "high", "end", "low"]
+    for output, _ in step.quiet:
+        names += [f"quiet_{output.lower()}{moment}" for moment in ("", "_fall", "_end")]
     return [f"{step.key}_{name}" for name in names]
 
 
@@ -464,17 +625,17 @@ def cell_deck(cell, corner, netlist, grid, options, pdk_root=None):
         header,
         f'.include "{netlist}"',
         "",
-        "* CELL, SUPPLY, INPUTS AND LOAD",
+        "* CELL, SUPPLY, INPUTS AND LOADS",
         f"Vsupply vpwr 0 {vdd:g}",
         *[f"V{pin.lower()} {_node(cell, pin)} 0 PWL(0 {vdd:g} 1 {vdd:g})" for pin in cell.inputs],
         f"Xcell {' '.join(_node(cell, port) for port in cell.ports)} {cell.name}",
-        f"Cload {_node(cell, cell.output)} 0 {grid.loads[0]:g}f",
+        *[f"{_load(output)} {_node(cell, output)} 0 {grid.loads[0]:g}f" for output in cell.outputs],
         "",
         ".control",
     ]
     for step in arc_steps(cell, grid):
         lines += step_commands(cell, corner, step)
-    for levels in leakage_states(cell):
+    for levels in measured_states(cell):
         lines += leakage_commands(cell, corner, levels)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines)
@@ -506,6 +667,15 @@ def step_problem(figures, step, vdd):
     for edge in ("rise", "fall"):
         if value[f"slew_{edge}"] <= 0:
             return f"{edge} transition of {value[f'slew_{edge}']:.4g} s is not positive"
+    for output, level in step.quiet:
+        name = f"quiet_{output.lower()}"
+        rail = level * vdd
+        if abs(value[name] - rail) > GLITCH_SHARE * vdd:
+            return f"{output} {'fell' if level else 'rose'} to {value[name]:.4g} V, beyond the glitch it may show"
+        for moment, when in (("_fall", "when the input fell"), ("_end", "at the end")):
+            if abs(value[name + moment] - rail) > SETTLED_SHARE * vdd:
+                return (f"{output} stood at {value[name + moment]:.4g} V {when}, "
+                        f"off the {'upper' if level else 'lower'} rail it should hold")
     return None
 
 
@@ -527,7 +697,7 @@ def locate_failure(cell, corner, grid, log, error):
     started = {line.strip()[len(STEP_MARK):] for line in log.splitlines() if line.strip().startswith(STEP_MARK)}
     name = corner.corner.name
     steps = [(step.describe(cell), step_problem(figures, step, corner.corner.vdd)) for step in arc_steps(cell, grid)]
-    steps += [(leakage_step(cell, levels), leakage_problem(figures, levels)) for levels in leakage_states(cell)]
+    steps += [(leakage_step(cell, levels), leakage_problem(figures, levels)) for levels in measured_states(cell)]
     if started:
         for step, problem in steps:
             if step not in started:
@@ -554,30 +724,30 @@ def cell_views(cell, corner, grid, figures, transients):
         if problem is not None:
             raise failure(cell.name, name, step.describe(cell), problem)
 
-    leakage = {}
-    for levels in leakage_states(cell):
+    measured = {}
+    for levels in measured_states(cell):
         problem = leakage_problem(figures, levels)
         if problem is not None:
             raise failure(cell.name, name, leakage_step(cell, levels), problem)
-        leakage[levels] = figures[state_key(levels)] * vdd
+        measured[levels] = figures[state_key(levels)] * vdd
 
     def table():
         return [[None] * len(grid.loads) for _ in grid.transitions]
 
-    timing = {pin: {kind: table() for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-              for pin in cell.inputs}
-    energy = {pin: {"rise_power": table(), "fall_power": table()} for pin in cell.inputs}
-    capacitance = {}
+    timing = {arc: {kind: table() for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+              for arc in cell.arcs}
+    energy = {arc: {"rise_power": table(), "fall_power": table()} for arc in cell.arcs}
+    charges = {}
     for step in steps:
+        arc = cell.arcs[step.arc]
         value = {figure[len(step.key) + 1:]: figures[figure] for figure in step_figures(step)}
         for kind, figure in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
                              ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
-            timing[step.pin][kind][step.row][step.column] = value[figure] * 1e9
+            timing[arc.name][kind][step.row][step.column] = value[figure] * 1e9
 
         # The supply charges the load only while the output rises.
-        side = cell.side_states[step.pin]
-        high = leakage[tuple({**side, step.pin: 1}[pin] for pin in cell.inputs)]
-        low = leakage[tuple({**side, step.pin: 0}[pin] for pin in cell.inputs)]
+        high = measured[arc_state(cell, arc, 1)]
+        low = measured[arc_state(cell, arc, 0)]
         rise_window = (step.fall_start - START_NS) * 1e-9
         fall_window = (step.stop - step.fall_start) * 1e-9
         load = step.load * 1e-15
@@ -585,10 +755,19 @@ def cell_views(cell, corner, grid, figures, transients):
             "rise_power": -vdd * value["supply_rise"] - high * rise_window - load * vdd ** 2,
             "fall_power": -vdd * value["supply_fall"] - low * fall_window,
         }
-        for kind, joules in energies.items():
+        # An input that feeds several outputs couples to VPWR in each of their
+        # stages, and that charge flows back into the supply while the input
+        # rises, so its rise_power can be negative. Such arcs are held to a
+        # positive sum over both edges instead.
+        if len(cell.pin_arcs(arc.pin)) > 1:
+            checks = {"rise_power plus fall_power": sum(energies.values())}
+        else:
+            checks = energies
+        for kind, joules in checks.items():
             if joules <= 0:
                 raise failure(cell.name, name, step.describe(cell), f"{kind} of {joules * 1e15:.4g} fJ is not positive")
-            energy[step.pin][kind][step.row][step.column] = joules * 1e15
+        for kind, joules in energies.items():
+            energy[arc.name][kind][step.row][step.column] = joules * 1e15
 
         if (step.transition, step.load) == (SPEC_TRANSITION_NS, SPEC_LOAD_FF):
             rise = -value["input_rise"] / vdd * 1e15
@@ -596,17 +775,21 @@ def cell_views(cell, corner, grid, figures, transients):
             if rise <= 0 or fall <= 0:
                 raise failure(cell.name, name, step.describe(cell),
                               f"input charge gives {rise:.4g} and {fall:.4g} fF, not positive")
-            capacitance[step.pin] = (rise, fall)
+            charges.setdefault(arc.pin, []).append((rise, fall))
 
-    return CellViews(cell, corner, timing, energy, capacitance,
-                     {levels: watts * 1e12 for levels, watts in leakage.items()}, transients)
+    # An input with several arcs takes the largest charge of each edge.
+    capacitance = {pin: (max(rise for rise, _ in pairs), max(fall for _, fall in pairs))
+                   for pin, pairs in charges.items()}
+    leakage = {levels: measured[levels] * 1e12 for levels in leakage_states(cell)}
+    return CellViews(cell, corner, timing, energy, capacitance, leakage, transients, grid)
 
 
 # RUN
 
-def characterise_cell(cell, corner, options, grid=GRID, runs=None, prefix="characterise", netlist=None,
+def characterise_cell(cell, corner, options, grid=None, runs=None, prefix="characterise", netlist=None,
                       pdk_root=None):
     name = corner.corner.name
+    grid = grid or cell_grid(cell)
     netlist = Path(netlist) if netlist is not None else EXTRACTED / f"{cell.name}.spice"
     try:
         check_netlist(netlist, cell.name, cell.ports)
@@ -628,10 +811,13 @@ def default_workers(jobs):
     return max(1, min(jobs, len(os.sched_getaffinity(0))))
 
 
-def characterise(cells, corners, options, grid=GRID, runs=None, prefix="characterise", workers=None,
+def characterise(cells, corners, options, grid=None, runs=None, prefix="characterise", workers=None,
                  pdk_root=None):
     jobs = [(cell, corner) for corner in corners for cell in cells]
     workers = workers or default_workers(len(jobs))
+
+    # Cells with the most arcs start first, so that no long run is left alone at the end.
+    jobs.sort(key=lambda job: -len(job[0].arcs))
 
     def timed(cell, corner):
         start = time.monotonic()
@@ -709,55 +895,115 @@ def _cell_text(views, grid, delay_template, energy_template):
             f"      fall_capacitance : {_number(fall)};",
             "    }",
         ]
-    lines += [
-        f"    pin ({cell.output}) {{",
-        "      direction : output;",
-        f'      function : "{cell.function}";',
-        f'      related_power_pin : "{SUPPLY}";',
-        f'      related_ground_pin : "{GROUND}";',
-        f"      max_capacitance : {_number(max(grid.loads))};",
-    ]
-    for pin in cell.inputs:
+    for output in cell.outputs:
+        arcs = [arc for arc in cell.arcs.values() if arc.output == output]
         lines += [
-            "      timing () {",
-            f'        related_pin : "{pin}";',
-            "        timing_sense : positive_unate;",
-            "        timing_type : combinational;",
+            f"    pin ({output}) {{",
+            "      direction : output;",
+            f'      function : "{cell.functions[output]}";',
+            f'      related_power_pin : "{SUPPLY}";',
+            f'      related_ground_pin : "{GROUND}";',
+            f"      max_capacitance : {_number(max(grid.loads))};",
         ]
-        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            lines += _table(kind, delay_template, views.timing[pin][kind], 8)
-        lines += ["      }"]
-    for pin in cell.inputs:
-        lines += [
-            "      internal_power () {",
-            f'        related_pin : "{pin}";',
-            f'        related_pg_pin : "{SUPPLY}";',
-        ]
-        for kind in ("rise_power", "fall_power"):
-            lines += _table(kind, energy_template, views.energy[pin][kind], 8)
-        lines += ["      }"]
-    lines += ["    }", "  }"]
+        for arc in arcs:
+            lines += [
+                "      timing () {",
+                f'        related_pin : "{arc.pin}";',
+                "        timing_sense : positive_unate;",
+                "        timing_type : combinational;",
+            ]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += _table(kind, delay_template, views.timing[arc.name][kind], 8)
+            lines += ["      }"]
+        for arc in arcs:
+            lines += [
+                "      internal_power () {",
+                f'        related_pin : "{arc.pin}";',
+                f'        related_pg_pin : "{SUPPLY}";',
+            ]
+            for kind in ("rise_power", "fall_power"):
+                lines += _table(kind, energy_template, views.energy[arc.name][kind], 8)
+            lines += ["      }"]
+        lines += ["    }"]
+    lines += ["  }"]
     return lines
 
 
-def liberty_text(corner, cell_views_list, grid=GRID):
+def _names(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def _comment(text):
+    lines = textwrap.wrap(text, 96, initial_indent="/* ", subsequent_indent="   ")
+    lines[-1] += " */"
+    return lines
+
+
+def _cell_notes(cell):
+    notes = []
+    if len(cell.outputs) > 1:
+        notes.append(
+            f"{cell.name} has {len(cell.outputs)} outputs. Each of its arcs is taken with the other inputs "
+            "of the arc's output at the levels that let it through and every other input low, so that "
+            "one output switches and internal_power charges one load.")
+        for pin in shared_inputs(cell):
+            arcs = cell.pin_arcs(pin)
+            high = [other for other, level in arcs[0].side.items() if level]
+            notes.append(
+                f"{pin} has one arc to each of {_names(arc.output for arc in arcs)}, and {pin} to "
+                f"{arcs[0].output} is taken with only {_names(high)} high. Its rise_power can be negative, "
+                f"because its coupling to {SUPPLY} in every stage it feeds returns charge to the supply while "
+                f"it rises. The capacitance of {pin} is the larger charge over its arcs.")
+    if len(cell.inputs) > FULL_LEAKAGE_INPUTS:
+        shared = shared_inputs(cell)
+        kinds = ["every input low", "every input high", "each output's own inputs high with the rest low"]
+        if shared:
+            kinds.append(f"{_names(shared)} low with every other input high")
+        notes.append(
+            f"Of the {2 ** len(cell.inputs)} input states of {cell.name}, leakage_power lists "
+            f"{len(leakage_states(cell))} and cell_leakage_power is their mean. They are "
+            f"{', '.join(kinds[:-1])}, and {kinds[-1]}.")
+    return notes
+
+
+def liberty_text(corner, cell_views_list, grid=None):
     spec = corner.corner
     name = Path(corner.library).stem
-    size = f"{len(grid.transitions)}x{len(grid.loads)}"
-    delay_template = f"delay_{size}"
-    energy_template = f"energy_{size}"
-    netlists = ", ".join(f"build/extracted/{views.cell.name}.spice" for views in cell_views_list)
+
+    # One pair of templates for each grid in the library
+    grids = [views.grid or grid or cell_grid(views.cell) for views in cell_views_list]
+    templates = {}
+    for chosen in grids:
+        if templates.setdefault(chosen.size, chosen) != chosen:
+            raise CharacteriseError(f"{corner.library}: two grids of {chosen.size} points")
+
+    netlists = ", ".join(
+        os.path.relpath(EXTRACTED / f"{views.cell.name}.spice", ROOT) for views in cell_views_list)
     lines = [
         f"/* Generated by {GENERATOR} from {netlists}.",
         "   Do not edit; characterise again instead. */",
         f"/* Process {spec.process}, {spec.vdd:g} V, {spec.temp:g} C. */",
         "/* The driver is a straight ramp from rail to rail. Delays are taken at 50 % of the swing and",
         "   transitions from 20 % to 80 %, which index_1 also gives.",
-        "   cell_leakage_power is the mean of leakage_power over all input states (16 for four inputs).",
+        "   cell_leakage_power is the mean of leakage_power, which lists all input states of a cell of up",
+        f"   to {FULL_LEAKAGE_INPUTS} inputs ({2 ** FULL_LEAKAGE_INPUTS} states).",
         "   internal_power is the supply energy over the edge less leakage over the same window and less",
         "   the load's C V^2 where the supply charges the load (output rising).",
         f"   Pin capacitance is charge over swing at {SPEC_TRANSITION_NS:g} ns and {SPEC_LOAD_FF:g} fF, and",
         "   capacitance is the larger of rise_capacitance and fall_capacitance. */",
+    ]
+    if len(templates) > 1:
+        uses = []
+        for size, chosen in templates.items():
+            cells = [views.cell.name for views, own in zip(cell_views_list, grids) if own == chosen]
+            uses.append(f"{_names(cells)} {'takes' if len(cells) == 1 else 'take'} the {len(chosen.transitions)} "
+                        f"by {len(chosen.loads)} grid of delay_{size} and energy_{size}.")
+        lines += _comment(" ".join(uses))
+    for views in cell_views_list:
+        for note in _cell_notes(views.cell):
+            lines += _comment(note)
+    lines += [
         f"library ({name}) {{",
         "  technology (cmos);",
         "  delay_model : table_lookup;",
@@ -787,26 +1033,29 @@ def liberty_text(corner, cell_views_list, grid=GRID):
         f"  default_operating_conditions : {name};",
         f"  voltage_map ({SUPPLY}, {spec.vdd:g});",
         f"  voltage_map ({GROUND}, 0);",
-        f"  lu_table_template ({delay_template}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({_index(grid.transitions)});",
-        f"    index_2 ({_index(grid.loads)});",
-        "  }",
-        f"  power_lut_template ({energy_template}) {{",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({_index(grid.transitions)});",
-        f"    index_2 ({_index(grid.loads)});",
-        "  }",
     ]
-    for views in cell_views_list:
-        lines += _cell_text(views, grid, delay_template, energy_template)
+    for size, chosen in templates.items():
+        lines += [
+            f"  lu_table_template (delay_{size}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_index(chosen.transitions)});",
+            f"    index_2 ({_index(chosen.loads)});",
+            "  }",
+            f"  power_lut_template (energy_{size}) {{",
+            "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_index(chosen.transitions)});",
+            f"    index_2 ({_index(chosen.loads)});",
+            "  }",
+        ]
+    for views, chosen in zip(cell_views_list, grids):
+        lines += _cell_text(views, chosen, f"delay_{chosen.size}", f"energy_{chosen.size}")
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write_libraries(cells, corners, views, folder=None, grid=GRID):
+def write_libraries(cells, corners, views, folder=None, grid=None):
     written = []
     folder = Path(folder or BUILT)
     folder.mkdir(parents=True, exist_ok=True)

@@ -15,6 +15,7 @@ from liberty.parser import parse_liberty
 from matplotlib.figure import Figure as Chart
 
 from choxstack import spice
+from choxstack.layout.template import TemplateError, load_template
 from choxstack.characterise import SPEC_LOAD_FF, SPEC_TRANSITION_NS, CharacteriseError, library_cells
 from choxstack.datasheet import DatasheetError, commit as describe, markdown
 from choxstack.specify import SpecifyError, committed_liberty
@@ -150,11 +151,14 @@ def commit():
         raise ReportError(str(error)) from None
 
 
-def library(config=spice.CONFIG):
+def library(config=spice.CONFIG, template=None):
+    """The slices of the configuration; a tile of slices is no variant and stays out."""
     try:
         cells = library_cells(config)
-    except CharacteriseError as error:
+        tiles = (template or load_template()).get("tile", {})
+    except (CharacteriseError, TemplateError) as error:
         raise ReportError(str(error)) from None
+    cells = [cell for cell in cells if cell not in tiles]
     unknown = [cell for cell in cells if cell not in TOPOLOGIES]
     if unknown:
         raise ReportError(f"no topology written down for {', '.join(unknown)}")

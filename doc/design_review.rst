@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the plan's design review (R1 to R12), the cases of its second review (S1 and S2), the miss of the first build (B1) and the findings of the review after it (T1, T2, T4 and T5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
+This table follows the findings of the plan's design review (R1 to R12), the cases of its second review (S1 and S2), the miss of the first build (B1) and the findings of the review after it (T1 to T5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -96,8 +96,8 @@ Cases of the second review
    * - S2
      - The tile's EN energy tables each count four switching slices and three extra loads.
      - medium
-     - Each EN-to-Xi energy arc is to be taken with only slice i's A, B and C high and the other slices' inputs low.
-     - Not built yet. The rule stands in the tile's pending row.
+     - choxstack/characterise.py takes each EN-to-Xi energy arc with only slice i's A, B and C high and the other slices' inputs low, and the tile's Liberty says so in its header. EN's rise_power comes out negative (-7.2 fJ at tt 3.3 V, 0.3 ns and 10 fF in the Liberty built at the commit that added the tile), because EN couples to VPWR in four slices and the bus and that charge returns to the supply as EN rises, so the check holds rise plus fall positive for an input that feeds several outputs.
+     - tests/test_characterise.py composes EN-to-X0's energy from chox_and4a's own D arc, three idle slices and the bus's coupling to VPWR, and holds the tile's figure to it (157.1 against 145.1 fJ for one slice's D arc on the stand-in tile when it was written, far from the four slices' 580 fJ). In the tt 3.3 V Liberty built at the commit that added the tile, EN to X0 comes to 157.9 fJ for both edges against 145.1 fJ for chox_and4a's D arc.
 
 Miss of the first build and the review after it
 ------------------------------------------------
@@ -126,6 +126,11 @@ Miss of the first build and the review after it
      - high
      - The study reads both locked limits files and judges every candidate on the delay at tt and ss, the input capacitance and the D-input balance at tt, at 3.3 V and at 5 V, each limit tightened by 4 %.
      - tests/test_sizing.py reads the rows of both files. The bench run by hand on the resized extraction (`signoff sim` with the 5 V limits at the commit that resized it) gave 0.329 ns, balance 0.922 and 4.40 fF at tt 5.0 V and 0.414 ns at ss 4.5 V, inside every 5 V limit. The 5 V configuration itself is not built yet.
+   * - T3
+     - Leakage for every one of the tile's 8192 input states would cost about 40 minutes of CI.
+     - high
+     - The tile's Liberty gives seven stated states, each from a real tile run: all inputs low, all high, EN high with one slice's A, B and C high (for each slice), and EN low with every other input high. cell_leakage_power is their mean, and the header names the states.
+     - tests/test_characterise.py holds each state within 2 % of the sum of the four slices' own figures at the same levels (every state within 0.2 % on the stand-in tile when it was written). In the tt 3.3 V Liberty built at the commit that added the tile, all inputs low gives 2.631 pW against four times chox_and4a's 0.659 pW.
    * - T4
      - The hand-model ranking cannot tell A from D, because D is A with its pins renamed, and their order on every figure but the late-input delay is the parasitic noise of routing.
      - medium

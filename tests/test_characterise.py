@@ -1,6 +1,7 @@
 import re
 import shutil
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,13 @@ LEF = ROOT / "lef" / "chox_and4a.lef"
 OPTIONS = spice.read_options()
 SPEC_POINT = characterise.Grid((0.3,), (10.0,))
 CORNERS = characterise.read_corners(CONFIG)
-WINDOW_NS = 0.5 + characterise.SETTLE_NS  # the spec ramp and the settling after it
+WINDOW_NS = 0.5 + characterise.settle_ns(10.0)  # the spec ramp and the settling after it
+
+TILE = "chox_and4a_tile4"
+TILE_CONFIG = CASES / "tile.toml"
+TILE_NETLIST = CASES / "chox_and4a_tile4.spice"
+TILE_INPUTS = ("A0", "B0", "C0", "A1", "B1", "C1", "A2", "B2", "C2", "A3", "B3", "C3", "EN")
+TWO_POINTS = characterise.Grid((0.03, 0.3), (10.0,))
 
 
 # LIBERTY READING
@@ -77,8 +84,9 @@ def values(group):
     return [[float(value) for value in row.split(",")] for row in group.attributes["values"][0]]
 
 
-def index(library, number):
-    template = library.find("lu_table_template")
+def index(library, number, cell="chox_and4a"):
+    output = next(pin for pin in library.find("cell", cell).every("pin") if pin.attributes["direction"] == "output")
+    template = library.find("lu_table_template", output.every("timing")[0].find("cell_rise").name)
     return [float(value) for value in template.attributes[f"index_{number}"][0][0].split(",")]
 
 
@@ -218,12 +226,13 @@ def hand_views(cell, **changes):
 def test_energy_by_hand(cell):
     views = hand_views(cell)
     window = WINDOW_NS * 1e-9
-    # 3.3 V times 60 fC, less 1 uA of leakage with all inputs high, less 10 fF times 3.3 V squared
+    assert WINDOW_NS == pytest.approx(2.5)
+    # 3.3 V times 60 fC, less 1 uA of leakage with all inputs high for 2.5 ns, less 10 fF times 3.3 V squared
     rise = (3.3 * 60e-15 - 3.3 * 1e-6 * window - 10e-15 * 3.3 ** 2) * 1e15
     # 3.3 V times 50 fC, less the leakage of the state after the edge
     fall_a = (3.3 * 50e-15 - 3.3 * 0.5e-6 * window) * 1e15
     fall_b = (3.3 * 50e-15 - 3.3 * 1e-9 * window) * 1e15
-    assert rise == pytest.approx(67.65)
+    assert rise == pytest.approx(80.85)
     assert views.energy["A"]["rise_power"] == [[pytest.approx(rise)]]
     assert views.energy["A"]["fall_power"] == [[pytest.approx(fall_a)]]
     assert views.energy["B"]["fall_power"] == [[pytest.approx(fall_b)]]
@@ -635,3 +644,525 @@ def test_falling_energy_below_rising_supply_energy(libraries, name, pin):
     fall = values(power.find("fall_power"))[row][column]
     rise_supply = values(power.find("rise_power"))[row][column] + 10 * corner.vdd ** 2
     assert 0 < fall < rise_supply
+
+
+# TILE: FUNCTION AND ARCS
+
+@pytest.fixture(scope="module")
+def tile():
+    return characterise.read_cell(TILE_CONFIG, TILE)
+
+
+def high(arc):
+    return [pin for pin, level in arc.side.items() if level]
+
+
+def test_tile_ports_outputs_and_functions(tile):
+    assert tile.inputs == TILE_INPUTS
+    assert tile.outputs == ("X0", "X1", "X2", "X3")
+    assert tile.ports[-2:] == ("VPWR", "VGND")
+    assert tile.functions == {f"X{i}": f"(A{i} & B{i} & C{i} & EN)" for i in range(4)}
+    assert tile.area == pytest.approx(24.0 * 5.6)
+
+
+def test_tile_arcs_and_side_states_by_hand(tile):
+    assert list(tile.arcs) == [name for i in range(4) for name in (f"A{i}_X{i}", f"B{i}_X{i}", f"C{i}_X{i}", f"EN_X{i}")]
+
+    enable = tile.arcs["EN_X2"]
+    assert (enable.pin, enable.output) == ("EN", "X2")
+    assert sorted(enable.side) == sorted(set(TILE_INPUTS) - {"EN"})
+    assert high(enable) == ["A2", "B2", "C2"]
+    assert enable.quiet == (("X0", 0), ("X1", 0), ("X3", 0))
+
+    data = tile.arcs["B1_X1"]
+    assert (data.pin, data.output) == ("B1", "X1")
+    assert high(data) == ["A1", "C1", "EN"]
+    assert data.quiet == (("X0", 0), ("X2", 0), ("X3", 0))
+
+    assert [arc.output for arc in tile.pin_arcs("EN")] == ["X0", "X1", "X2", "X3"]
+    assert [arc.name for arc in tile.pin_arcs("A3")] == ["A3_X3"]
+    assert characterise.shared_inputs(tile) == ["EN"]
+
+
+def test_tile_deck_drives_the_side_state(tile):
+    corner = CORNERS[0].corner
+    step = next(step for step in characterise.arc_steps(tile, SPEC_POINT) if step.arc == "EN_X2")
+    commands = characterise.step_commands(tile, corner, step)
+    steady = {}
+    for line in commands:
+        match = re.fullmatch(r"alter @v(\w+)\[pwl\] = \[ 0 (\S+) 1 \S+ \]", line)
+        if match:
+            steady[match[1]] = float(match[2])
+    assert steady == {pin.lower(): 3.3 if pin in ("A2", "B2", "C2") else 0.0 for pin in TILE_INPUTS if pin != "EN"}
+    assert any(line.startswith("alter @ven[pwl] = [ 0 0 1e-09 0 1.5e-09 3.3 ") for line in commands)
+    assert "meas tran en_x2_0_0_delay_rise trig v(in_en) val=1.65 rise=1 targ v(out_x2) val=1.65 rise=1" in commands
+    for output in ("x0", "x1", "x3"):
+        assert f"meas tran en_x2_0_0_quiet_{output} max v(out_{output})" in commands
+        assert f"meas tran en_x2_0_0_quiet_{output}_fall find v(out_{output}) at=3.5e-09" in commands
+        assert f"let en_x2_0_0_quiet_{output}_end = v(out_{output})[length(time) - 1]" in commands
+    assert [line for line in commands if line.startswith("alter cload")] == [
+        f"alter cload_x{i} = 1e-14" for i in range(4)]
+
+    deck = characterise.cell_deck(tile, corner, TILE_NETLIST, SPEC_POINT, OPTIONS, KIT)
+    ports = " ".join(f"in_{pin.lower()}" for pin in TILE_INPUTS)
+    assert f"Xcell {ports} out_x0 out_x1 out_x2 out_x3 vpwr 0 {TILE}" in deck.splitlines()
+
+
+def test_tile_takes_its_own_grid(tile, cell):
+    grid = characterise.cell_grid(tile)
+    assert grid == characterise.TILE_GRID
+    assert (len(grid.transitions), len(grid.loads)) == (3, 3)
+    assert (grid.transitions[0], grid.transitions[-1]) == (characterise.GRID.transitions[0], characterise.GRID.transitions[-1])
+    assert (grid.loads[0], grid.loads[-1]) == (characterise.GRID.loads[0], characterise.GRID.loads[-1])
+    assert len(characterise.arc_steps(tile, grid)) == 16 * 9
+    assert characterise.cell_grid(cell) == characterise.GRID
+    assert len(characterise.arc_steps(cell, characterise.cell_grid(cell))) == 4 * 25
+
+
+def tile_state(*high_pins):
+    return "&".join(pin if pin in high_pins else f"!{pin}" for pin in TILE_INPUTS)
+
+
+def test_tile_leakage_states_by_hand(tile):
+    states = [characterise.state_when(tile, levels) for levels in characterise.leakage_states(tile)]
+    assert states == [
+        tile_state(),
+        tile_state(*TILE_INPUTS),
+        *(tile_state(f"A{i}", f"B{i}", f"C{i}", "EN") for i in range(4)),
+        tile_state(*TILE_INPUTS[:-1]),
+    ]
+
+
+def read_case(tmp_path, assigns, unused=()):
+    names = re.findall(r"\w+", " ".join(assigns))
+    outputs = [assign.split("=")[0].strip() for assign in assigns]
+    inputs = [name for name in dict.fromkeys(names) if name not in outputs] + list(unused)
+    ports = [f"    input {pin}" for pin in inputs] + [f"    output {pin}" for pin in outputs]
+    (tmp_path / "chox_case.v").write_text("\n".join([
+        "module chox_case (",
+        ",\n".join(ports),
+        "`ifdef USE_POWER_PINS",
+        "  , inout VPWR",
+        "  , inout VGND",
+        "`endif",
+        ");",
+        *(f"    assign {assign};" for assign in assigns),
+        "endmodule",
+    ]) + "\n")
+    (tmp_path / "chox_case.lef").write_text("MACRO chox_case\n  SIZE 1.000 BY 1.000 ;\nEND chox_case\n")
+    config = tmp_path / "case.toml"
+    config.write_text("\n".join([
+        '[library]',
+        'cells = ["chox_case"]',
+        f'verilog = "{tmp_path}/{{cell}}.v"',
+        f'lef = ["{tmp_path}/{{cell}}.lef"]',
+    ]) + "\n")
+    return characterise.read_cell(config, "chox_case")
+
+
+@pytest.mark.parametrize("assigns, count", [
+    (["X0 = A0 & EN", "X1 = A1 & B1 & EN"], 16),
+    (["X0 = A0 & B0 & EN", "X1 = A1 & B1 & EN"], 5),
+])
+def test_every_leakage_state_up_to_four_inputs(tmp_path, assigns, count):
+    case = read_case(tmp_path, assigns)
+    assert len(characterise.leakage_states(case)) == count
+    if count < 2 ** len(case.inputs):
+        assert [characterise.state_when(case, levels) for levels in characterise.leakage_states(case)] == [
+            "!A0&!B0&!EN&!A1&!B1", "A0&B0&EN&A1&B1", "A0&B0&EN&!A1&!B1", "!A0&!B0&EN&A1&B1", "A0&B0&!EN&A1&B1"]
+
+
+def test_arc_that_switches_another_output_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="chox_case: EN to X0 also switches X1"):
+        read_case(tmp_path, ["X0 = A & EN", "X1 = B | EN"])
+
+
+@pytest.mark.xfail(strict=True, reason="X1 = A & E & ~E is constant, so the check of X1's side states stops "
+                                        "at A before the unused input is looked for")
+def test_input_that_reaches_no_output_fails(tmp_path):
+    verilog = tmp_path / "chox_case.v"
+    with pytest.raises(characterise.CharacteriseError, match="no output of chox_case depends on E"):
+        read_case(tmp_path, ["X0 = A & B", "X1 = A & E & ~E"])
+    assert verilog.is_file()
+
+
+def test_input_named_by_no_function_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no output of chox_case depends on E"):
+        read_case(tmp_path, ["X0 = A & B", "X1 = A & C"], unused=["E"])
+
+
+# TILE: FIGURES BY HAND
+
+def figures_by_hand(cell, grid, **changes):
+    vdd = CORNERS[0].corner.vdd
+    figures = {}
+    for step in characterise.arc_steps(cell, grid):
+        key = step.key
+        figures.update({
+            f"{key}_delay_rise": 3e-10, f"{key}_delay_fall": 5e-10,
+            f"{key}_slew_rise": 1.5e-10, f"{key}_slew_fall": 1.6e-10,
+            f"{key}_supply_rise": -60e-15, f"{key}_supply_fall": -50e-15,
+            f"{key}_input_rise": -4.4e-15 * vdd, f"{key}_input_fall": 4.3e-15 * vdd,
+            f"{key}_high": vdd, f"{key}_end": step.stop * 1e-9, f"{key}_low": 0.0,
+        })
+        for output, level in step.quiet:
+            figures.update({f"{key}_quiet_{output.lower()}{moment}": level * vdd for moment in ("", "_fall", "_end")})
+    for levels in characterise.measured_states(cell):
+        figures[characterise.state_key(levels)] = 1e-9
+    figures.update(changes)
+    return spice.Figures(figures, "hand figures")
+
+
+def views_by_hand(cell, grid=SPEC_POINT, **changes):
+    return characterise.cell_views(cell, CORNERS[0], grid, figures_by_hand(cell, grid, **changes),
+                                   len(characterise.arc_steps(cell, grid)))
+
+
+LEAK_FJ = 3.3 * 1e-9 * WINDOW_NS * 1e-9 * 1e15  # 1 nA at 3.3 V over one edge's window
+LOAD_FJ = 10 * 3.3 ** 2
+
+
+def test_tile_energy_by_hand(tile):
+    views = views_by_hand(tile, en_x0_0_0_supply_rise=-20e-15)
+    assert views.energy["EN_X0"]["rise_power"] == [[pytest.approx(3.3 * 20 - LEAK_FJ - LOAD_FJ)]]
+    assert views.energy["EN_X0"]["fall_power"] == [[pytest.approx(3.3 * 50 - LEAK_FJ)]]
+    assert views.energy["A3_X3"]["rise_power"] == [[pytest.approx(3.3 * 60 - LEAK_FJ - LOAD_FJ)]]
+    assert views.transients == 16
+
+
+# Rise power of -42.9 fJ, so the fall must bring more than 42.9 fJ
+@pytest.mark.parametrize("margin, passes", [(1e-6, True), (-1e-6, False)])
+def test_enable_energy_needs_a_positive_sum(tile, margin, passes):
+    fall = -(3.3 * 20 - LEAK_FJ - LOAD_FJ) + margin
+    charge = -(fall + LEAK_FJ) / 3.3 * 1e-15
+    changes = {"en_x1_0_0_supply_rise": -20e-15, "en_x1_0_0_supply_fall": charge}
+    if passes:
+        assert views_by_hand(tile, **changes).energy["EN_X1"]["fall_power"][0][0] == pytest.approx(fall)
+    else:
+        with pytest.raises(characterise.CharacteriseError,
+                           match="EN to X1 at 0.3 ns and 10 fF: rise_power plus fall_power of .* is not positive"):
+            views_by_hand(tile, **changes)
+
+
+def test_negative_rise_energy_of_an_unshared_input_fails(tile):
+    with pytest.raises(characterise.CharacteriseError,
+                       match="chox_and4a_tile4 at tt, A0 to X0 at 0.3 ns and 10 fF: rise_power of .* is not positive"):
+        views_by_hand(tile, a0_x0_0_0_supply_rise=-20e-15)
+
+
+@pytest.mark.parametrize("first, last", [(6.0, 6.5), (6.5, 6.0)])
+def test_enable_capacitance_is_the_largest_over_its_arcs(tile, first, last):
+    views = views_by_hand(tile, en_x0_0_0_input_rise=-first * 1e-15 * 3.3, en_x3_0_0_input_rise=-last * 1e-15 * 3.3,
+                          en_x0_0_0_input_fall=last * 1e-15 * 3.3, en_x3_0_0_input_fall=first * 1e-15 * 3.3)
+    assert views.capacitance["EN"] == (pytest.approx(6.5), pytest.approx(6.5))
+    assert views.capacitance["A0"] == (pytest.approx(4.4), pytest.approx(4.3))
+
+
+def test_settling_grows_with_the_load():
+    assert characterise.settle_ns(1.0) == pytest.approx(1.1)
+    assert characterise.settle_ns(50.0) == pytest.approx(6.0)
+    # 2 ns from 20 % to 80 % is a 3.333 ns ramp, and each is followed by 6 ns at 50 fF
+    step = characterise.Step("A", 4, 4, 2.0, 50.0)
+    assert step.fall_start == pytest.approx(1 + 10 / 3 + 6)
+    assert step.stop == pytest.approx(1 + 20 / 3 + 12)
+
+
+@pytest.mark.parametrize("share, passes", [(0.1 - 1e-6, True), (0.1 + 1e-6, False)])
+def test_quiet_output_glitch_just_past_its_limit(tile, share, passes):
+    if passes:
+        views_by_hand(tile, en_x0_0_0_quiet_x1=share * 3.3)
+    else:
+        with pytest.raises(characterise.CharacteriseError,
+                           match="EN to X0 at 0.3 ns and 10 fF: X1 rose to .* beyond the glitch it may show"):
+            views_by_hand(tile, en_x0_0_0_quiet_x1=share * 3.3)
+
+
+@pytest.mark.parametrize("moment, when", [("fall", "when the input fell"), ("end", "at the end")])
+@pytest.mark.parametrize("share, passes", [(0.01 - 1e-6, True), (0.01 + 1e-6, False)])
+def test_quiet_output_just_off_its_rail_after_an_edge(tile, moment, when, share, passes):
+    changes = {f"en_x0_0_0_quiet_x1_{moment}": share * 3.3}
+    if passes:
+        views_by_hand(tile, **changes)
+    else:
+        with pytest.raises(characterise.CharacteriseError,
+                           match=f"EN to X0 at 0.3 ns and 10 fF: X1 stood at .* {when}, off the lower rail"):
+            views_by_hand(tile, **changes)
+
+
+@pytest.mark.parametrize("peak, fall, problem", [
+    (0.9 * 3.3 + 1e-6, 3.3, None),
+    (0.9 * 3.3 - 1e-6, 3.3, "X1 fell to .* beyond the glitch"),
+    (3.0, 0.99 * 3.3 + 1e-6, None),
+    (3.0, 0.99 * 3.3 - 1e-6, "X1 stood at .* when the input fell, off the upper rail"),
+])
+def test_quiet_output_held_high(peak, fall, problem):
+    step = characterise.Step("A_X0", 0, 0, 0.3, 10.0, (("X1", 1),))
+    figures = {f"{step.key}_{name}": value for name, value in {
+        "delay_rise": 3e-10, "delay_fall": 5e-10, "slew_rise": 1.5e-10, "slew_fall": 1.6e-10,
+        "supply_rise": -60e-15, "supply_fall": -50e-15, "input_rise": -1e-15, "input_fall": 1e-15,
+        "high": 3.3, "end": step.stop * 1e-9, "low": 0.0,
+        "quiet_x1": peak, "quiet_x1_fall": fall, "quiet_x1_end": 3.3}.items()}
+    found = characterise.step_problem(figures, step, 3.3)
+    if problem is None:
+        assert found is None
+    else:
+        assert re.match(problem, found)
+
+
+def test_missing_tile_figure_names_the_arc(tile):
+    figures = dict(figures_by_hand(tile, SPEC_POINT))
+    del figures["en_x2_0_0_input_fall"]
+    with pytest.raises(characterise.CharacteriseError,
+                       match="chox_and4a_tile4 at tt, EN to X2 at 0.3 ns and 10 fF: en_x2_0_0_input_fall not measured"):
+        characterise.cell_views(tile, CORNERS[0], SPEC_POINT, spice.Figures(figures, "hand figures"), 16)
+
+
+def test_missing_leakage_before_an_edge_fails(tile):
+    levels = characterise.arc_state(tile, tile.arcs["EN_X2"], 0)
+    assert levels not in characterise.leakage_states(tile)
+    figures = dict(figures_by_hand(tile, SPEC_POINT))
+    del figures[characterise.state_key(levels)]
+    with pytest.raises(characterise.CharacteriseError,
+                       match=re.escape(f"leakage at {tile_state('A2', 'B2', 'C2')}: leak_0000001110000 not measured")):
+        characterise.cell_views(tile, CORNERS[0], SPEC_POINT, spice.Figures(figures, "hand figures"), 16)
+
+
+def test_garbled_tile_figure_names_the_arc(tile):
+    figures = figures_by_hand(tile, SPEC_POINT)
+    lines = []
+    for step in characterise.arc_steps(tile, SPEC_POINT):
+        lines += [characterise.STEP_MARK + step.describe(tile), spice.FIGURES_BEGIN]
+        lines += [f"{name} = {'1.2.3' if name == 'c3_x3_0_0_slew_fall' else figures[name]}"
+                  for name in characterise.step_figures(step)]
+        lines.append(spice.FIGURES_END)
+    log = "\n".join(lines)
+    with pytest.raises(spice.SpiceError) as raised:
+        spice.read_figures(log, "deck")
+    error = characterise.locate_failure(tile, CORNERS[0], SPEC_POINT, log, raised.value)
+    assert str(error).startswith("chox_and4a_tile4 at tt, C3 to X3 at 0.3 ns and 10 fF: c3_x3_0_0_slew_fall not measured")
+
+
+# TILE: LIBERTY BY HAND
+
+def output_pins(group):
+    return [pin for pin in group.every("pin") if pin.attributes["direction"] == "output"]
+
+
+def test_tile_liberty_by_hand(cell, tile):
+    text = characterise.liberty_text(CORNERS[0], [hand_views(cell), views_by_hand(tile, TWO_POINTS)])
+    library = parse_liberty(text)
+    assert sorted(group.name for group in library.every("lu_table_template")) == ["delay_1x1", "delay_2x1"]
+    assert sorted(group.name for group in library.every("power_lut_template")) == ["energy_1x1", "energy_2x1"]
+    assert index(library, 1) == [0.3]
+    assert index(library, 1, TILE) == [0.03, 0.3]
+
+    group = library.find("cell", TILE)
+    assert float(group.attributes["area"]) == pytest.approx(134.4)
+    assert [pin.name for pin in group.every("pin")] == list(TILE_INPUTS) + ["X0", "X1", "X2", "X3"]
+    for number, pin in enumerate(output_pins(group)):
+        assert pin.attributes["function"] == f"(A{number} & B{number} & C{number} & EN)"
+        related = [f"A{number}", f"B{number}", f"C{number}", "EN"]
+        assert [arc.attributes["related_pin"] for arc in pin.every("timing")] == related
+        assert [arc.attributes["related_pin"] for arc in pin.every("internal_power")] == related
+        for arc in pin.every("timing"):
+            assert arc.find("cell_rise").name == "delay_2x1"
+            assert values(arc.find("cell_rise")) == [[pytest.approx(0.3)], [pytest.approx(0.3)]]
+
+    states = {leak.attributes["when"]: float(leak.attributes["value"]) for leak in group.every("leakage_power")}
+    assert list(states) == [characterise.state_when(tile, levels) for levels in characterise.leakage_states(tile)]
+    assert float(group.attributes["cell_leakage_power"]) == pytest.approx(3300)
+
+    header = " ".join(text[:text.index("library (")].replace("/*", " ").replace("*/", " ").split())
+    assert ("chox_and4a takes the 1 by 1 grid of delay_1x1 and energy_1x1. chox_and4a_tile4 takes the 2 by 1 "
+            "grid of delay_2x1 and energy_2x1.") in header
+    assert "EN to X0 is taken with only A0, B0 and C0 high" in header
+    assert "one output switches and internal_power charges one load" in header
+    assert ("Of the 8192 input states of chox_and4a_tile4, leakage_power lists 7 and cell_leakage_power is their "
+            "mean. They are every input low, every input high, each output's own inputs high with the rest low, "
+            "and EN low with every other input high.") in header
+
+
+def test_two_grids_of_one_size_fail(cell, tile):
+    other = characterise.Grid((0.3, 2.0), (10.0,))
+    with pytest.raises(characterise.CharacteriseError, match="chox_tt_025C_3v30.lib: two grids of 2x1 points"):
+        characterise.liberty_text(CORNERS[0], [views_by_hand(cell, other), views_by_hand(tile, TWO_POINTS)])
+
+
+# TILE: STAND-IN NETLIST
+
+SLICE_NETS = {"A": "A{i}", "B": "B{i}", "C": "C{i}", "D": "EN", "X": "X{i}", "VPWR": "VPWR", "VGND": "VGND"}
+TILE_BUS = (("EN", "VGND", "9e-16"), ("EN", "VPWR", "6e-16"))  # 1.5 fF of met3 over 24 um
+
+
+def tile_stand_in(slice_text):
+    body = re.search(r"^\.subckt chox_and4a A B C D X VPWR VGND\n(.*?)^\.ends", slice_text, re.M | re.S)[1]
+    devices = []
+    capacitors = []
+    for number in range(4):
+        def net(name):
+            return SLICE_NETS[name].format(i=number) if name in SLICE_NETS else f"xs{number}_{name}"
+        for line in body.splitlines():
+            fields = line.split()
+            if fields[0].startswith("X"):
+                devices.append([*map(net, fields[1:5]), *fields[5:]])
+            elif fields[0].startswith("C"):
+                capacitors.append([*map(net, fields[1:3]), *fields[3:]])
+            else:
+                raise ValueError(f"line not understood: {line}")
+    capacitors += [list(bus) for bus in TILE_BUS]
+    lines = [
+        "* chox_and4a_tile4 stand-in: four copies of build/extracted/chox_and4a.spice with EN on every D,",
+        "* and 1.5 fF of met3 EN bus to the rails",
+        f".subckt {TILE} {' '.join(TILE_INPUTS)} X0 X1 X2 X3 VPWR VGND",
+        *(f"X{number} {' '.join(fields)}" for number, fields in enumerate(devices)),
+        *(f"Cw{number} {' '.join(fields)}" for number, fields in enumerate(capacitors)),
+        f".ends {TILE}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def wiring(netlist, net, other=None):
+    total = 0.0
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("C") and net in fields[1:3]:
+            if other is None or other in fields[1:3]:
+                total += float(fields[3]) * 1e15
+    return total
+
+
+def test_tile_stand_in_is_four_extracted_slices(tile):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} missing, run signoff extract signoff/choxstack_3v3.toml chox_and4a")
+    assert TILE_NETLIST.read_text() == tile_stand_in(NETLIST.read_text()), (
+        f"{TILE_NETLIST} is stale: write tile_stand_in() of {NETLIST} to it")
+    characterise.check_netlist(TILE_NETLIST, TILE, tile.ports)
+    assert wiring(TILE_NETLIST, "EN") - 4 * wiring(NETLIST, "D") == pytest.approx(1.5)
+
+
+# TILE: RUNS AT TT
+
+def idle_slice_run(runs):
+    corner = CORNERS[0].corner
+    vdd = corner.vdd
+    fall_ns = 1 + WINDOW_NS
+    end_ns = fall_ns + WINDOW_NS
+    names = ["supply_up", "supply_down", "input_up", "input_down"]
+    lines = [
+        spice.deck_header("chox_and4a at tt, D at 0.5 ns and 10 fF with A, B and C low", corner),
+        f'.include "{NETLIST}"',
+        f"Vdd dd 0 {vdd:g}",
+        f"Vin in 0 PULSE(0 {vdd:g} 1n 0.5n 0.5n {WINDOW_NS - 0.5:g}n 100n)",
+        "Xidle 0 0 0 in x dd 0 chox_and4a",
+        "Cx x 0 10f",
+        ".control",
+        f"tran 1p {end_ns:g}n 0 0.5p",
+        f"meas tran supply_up integ i(vdd) from=1n to={fall_ns:g}n",
+        f"meas tran supply_down integ i(vdd) from={fall_ns:g}n to={end_ns:g}n",
+        f"meas tran input_up integ i(vin) from=1n to={fall_ns:g}n",
+        f"meas tran input_down integ i(vin) from={fall_ns:g}n to={end_ns:g}n",
+        spice.echo_figures({name: name for name in names}),
+        "quit", ".endc", ".end",
+    ]
+    figures = spice.run(runs / "idle_slice", "\n".join(lines), names)
+    return {
+        "rise_capacitance": -figures["input_up"] / vdd * 1e15,
+        "fall_capacitance": figures["input_down"] / vdd * 1e15,
+        "rise_energy": -vdd * figures["supply_up"] * 1e15,
+        "fall_energy": -vdd * figures["supply_down"] * 1e15,
+    }
+
+
+@pytest.fixture(scope="module")
+def tile_run(tmp_path_factory):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} missing, run signoff extract signoff/choxstack_3v3.toml chox_and4a")
+    tile = characterise.read_cell(TILE_CONFIG, TILE)
+    cell = characterise.read_cell(TILE_CONFIG, "chox_and4a")
+    runs = tmp_path_factory.mktemp("tile_run")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        tile_views = pool.submit(characterise.characterise_cell, tile, CORNERS[0], OPTIONS, SPEC_POINT, runs, "tile",
+                                 TILE_NETLIST)
+        slice_views = pool.submit(characterise.characterise_cell, cell, CORNERS[0], OPTIONS, SPEC_POINT, runs, "tile",
+                                  NETLIST)
+        idle = pool.submit(idle_slice_run, runs)
+    return tile_views.result(), slice_views.result(), idle.result()
+
+
+@pytest.mark.parametrize("arc, pin", [("A0_X0", "A"), ("B1_X1", "B"), ("C2_X2", "C"), ("EN_X3", "D")])
+def test_tile_delays_are_the_slice_delays(tile_run, arc, pin):
+    tile_views, slice_views, _ = tile_run
+    for kind, rows in slice_views.timing[pin].items():
+        assert tile_views.timing[arc][kind] == [[pytest.approx(rows[0][0], rel=0.01)]], kind
+
+
+def test_enable_energy_is_one_slice_switching(tile_run):
+    tile_views, slice_views, idle = tile_run
+    vdd = CORNERS[0].corner.vdd
+    slice_rise = slice_views.energy["D"]["rise_power"][0][0]
+    slice_fall = slice_views.energy["D"]["fall_power"][0][0]
+    rise = tile_views.energy["EN_X0"]["rise_power"][0][0]
+    fall = tile_views.energy["EN_X0"]["fall_power"][0][0]
+
+    # The three other slices' D pins switch with A, B and C low, and the bus's
+    # coupling to VPWR returns its charge to the supply on the rise.
+    coupled = (wiring(TILE_NETLIST, "EN", "VPWR") - 4 * wiring(NETLIST, "D", "VPWR")) * vdd ** 2
+    cycle = slice_rise + slice_fall
+    assert rise == pytest.approx(slice_rise + 3 * idle["rise_energy"] - coupled, abs=0.01 * cycle)
+    assert fall == pytest.approx(slice_fall + 3 * idle["fall_energy"] + coupled, abs=0.01 * cycle)
+
+    # Four slices switching would come near four cycles; the idle slices add about 8 %.
+    assert rise + fall == pytest.approx(cycle, rel=0.15)
+
+
+def test_enable_capacitance_is_four_d_pins_and_the_bus(tile_run):
+    tile_views, slice_views, idle = tile_run
+    bus = wiring(TILE_NETLIST, "EN") - 4 * wiring(NETLIST, "D")
+    rise, fall = tile_views.capacitance["EN"]
+    slice_rise, slice_fall = slice_views.capacitance["D"]
+    assert rise == pytest.approx(slice_rise + 3 * idle["rise_capacitance"] + bus, rel=0.01)
+    assert fall == pytest.approx(slice_fall + 3 * idle["fall_capacitance"] + bus, rel=0.01)
+
+    # A D pin whose stack is off carries a third less, so four open slices would overstate EN.
+    assert rise < 0.9 * (4 * slice_rise + bus)
+
+
+def test_tile_leakage_is_the_sum_of_its_slices(tile, tile_run):
+    tile_views, slice_views, _ = tile_run
+    assert list(tile_views.leakage) == characterise.leakage_states(tile)
+    for levels, value in tile_views.leakage.items():
+        own = [levels[3 * number:3 * number + 3] + levels[-1:] for number in range(4)]
+        expected = sum(slice_views.leakage[state] for state in own)
+        assert value == pytest.approx(expected, rel=0.02), characterise.state_when(tile, levels)
+
+
+def test_tile_liberty_from_the_runs(tile, tile_run):
+    tile_views, slice_views, _ = tile_run
+    library = parse_liberty(characterise.liberty_text(CORNERS[0], [slice_views, tile_views]))
+    group = library.find("cell", TILE)
+    enable = group.find("pin", "EN").attributes
+    assert float(enable["capacitance"]) == pytest.approx(max(tile_views.capacitance["EN"]), rel=1e-4)
+    for pin in output_pins(group):
+        power = pin.related("internal_power", "EN")
+        assert values(power.find("rise_power"))[0][0] + values(power.find("fall_power"))[0][0] > 0
+    states = [float(leak.attributes["value"]) for leak in group.every("leakage_power")]
+    assert len(states) == 7
+    assert float(group.attributes["cell_leakage_power"]) == pytest.approx(sum(states) / 7, rel=1e-3)
+
+
+# TILE: BUILT LIBERTY
+
+BUILT_LIBRARIES = [corner.library for config in (CONFIG, ROOT / "signoff" / "choxstack_5v0.toml")
+                   for corner in characterise.read_corners(config)]
+
+
+@pytest.mark.parametrize("name", BUILT_LIBRARIES)
+def test_built_liberty_holds_the_tile(name):
+    library = parse_liberty((ROOT / "build" / "lib" / name).read_text())
+    group = library.find("cell", TILE)
+    assert [pin.name for pin in output_pins(group)] == ["X0", "X1", "X2", "X3"]
+    assert len(group.every("leakage_power")) == 7
+    assert len(index(library, 1)) == len(index(library, 2)) == 5
+    assert len(index(library, 1, TILE)) == len(index(library, 2, TILE)) == 3
+    for pin in output_pins(group):
+        assert len(pin.every("timing")) == len(pin.every("internal_power")) == 4

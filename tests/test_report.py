@@ -585,3 +585,10 @@ def test_command_writes_nothing_without_a_hand_model(case_command, tmp_path, cap
     assert report.main(["--hand", str(tmp_path / "hand_model.txt")]) == 1
     assert "hand_model.txt: file not found" in capsys.readouterr().err
     assert not case_command.exists()
+
+
+def test_tiles_stay_out_of_the_comparison():
+    template = {"tile": {"chox_and4a_tile4": {"slice": "chox_and4a"}}}
+    cells = report.library(template=template)
+    assert "chox_and4a_tile4" not in cells
+    assert cells == ["chox_and4a", "chox_and4b", "chox_and4c", "chox_and4d"]

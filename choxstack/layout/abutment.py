@@ -4,20 +4,21 @@ import sys
 
 import klayout.db as db
 
-from choxstack.cdl import CdlError, read_cdl
-from choxstack.layout.layers import BOUNDARY, MET1_LABEL, MET2_LABEL
+from choxstack.cdl import CdlError, subcircuit_ports
+from choxstack.layout.layers import BOUNDARY, MET1_LABEL, MET2_LABEL, MET3_LABEL
 from choxstack.layout.lef import LefError, read_ports
 from choxstack.layout.template import ROOT
 
 BLOCK = "chox_pairs"
 RAILS = ("VPWR", "VGND")
+SIGNAL_LABELS = (MET2_LABEL, MET3_LABEL)
 
 
 class AbutmentError(Exception):
     pass
 
 
-def pair_sequence(cells):
+def pair_sequence(cells, tiles=()):
     # An Euler circuit of the complete digraph with loops, so consecutive slices
     # give every ordered pair exactly once.
     if not cells:
@@ -30,7 +31,21 @@ def pair_sequence(cells):
             stack.append(unused[current].pop())
         else:
             circuit.append(stack.pop())
-    return circuit[::-1]
+
+    # The circuit ends on the first slice, so each tile placed after it and
+    # followed by that slice again has the first slice on both sides.
+    sequence = circuit[::-1]
+    for tile in tiles:
+        sequence += [tile, cells[0]]
+    return sequence
+
+
+# A tile's pins end in a digit already (A0 to A3), so its place in the block
+# is set off by an underscore. Otherwise A1 of a tile at place 0 would be A10,
+# the A pin of slice 10.
+def block_nets(pins, index):
+    mark = "_" if any(pin[-1].isdigit() for pin in pins) else ""
+    return {pin: f"{pin}{mark}{index}" for pin in pins}
 
 
 def _boundary(layout, cell, path):
@@ -74,10 +89,12 @@ def build_layout(sequence, gds_folder):
         target.copy_tree(cell)
         shift = db.Trans(x, 0)
         top.insert(db.CellInstArray(target.cell_index(), shift))
-        pins = []
-        for pin, trans in sorted(_labels(source, cell, MET2_LABEL), key=lambda label: label[0]):
-            top.shapes(layout.layer(*MET2_LABEL)).insert(db.Text(f"{pin}{index}", shift * trans))
-            pins.append(pin)
+        labels = sorted(((pin, trans, spec) for spec in SIGNAL_LABELS for pin, trans in _labels(source, cell, spec)),
+                        key=lambda label: label[0])
+        pins = [pin for pin, _, _ in labels]
+        nets = block_nets(pins, index)
+        for pin, trans, spec in labels:
+            top.shapes(layout.layer(*spec)).insert(db.Text(nets[pin], shift * trans))
         instances.append((name, pins))
         if index == 0:
             for rail, trans in _labels(source, cell, MET1_LABEL):
@@ -89,27 +106,31 @@ def build_layout(sequence, gds_folder):
             cell.shapes(layout.layer(*BOUNDARY)).clear()
             cell.shapes(layout.layer(*MET1_LABEL)).clear()
             cell.shapes(layout.layer(*MET2_LABEL)).clear()
+            cell.shapes(layout.layer(*MET3_LABEL)).clear()
     top.flatten(True)
     top.shapes(layout.layer(*BOUNDARY)).insert(db.Box(0, 0, x, height))
     return layout, instances
 
 
 def ports_of(instances):
-    return [f"{pin}{index}" for index, (_, pins) in enumerate(instances) for pin in pins] + list(RAILS)
+    return [block_nets(pins, index)[pin] for index, (_, pins) in enumerate(instances) for pin in pins] + list(RAILS)
 
 
 def schematic(instances, cdl_folder):
     lines = [f".SUBCKT {BLOCK} {' '.join(ports_of(instances))}"]
     definitions = {}
-    for index, (name, _) in enumerate(instances):
+    for index, (name, pins) in enumerate(instances):
         path = pathlib.Path(cdl_folder) / f"{name}.cdl"
         try:
-            subcircuit = read_cdl(path)[name]
+            ports = subcircuit_ports(path, name)
         except CdlError as error:
             raise AbutmentError(str(error)) from None
         definitions[name] = path.read_text().strip()
-        nets = [port if port in RAILS else f"{port}{index}" for port in subcircuit.ports]
-        lines.append(f"X{index} {' '.join(nets)} {name}")
+        nets = block_nets(pins, index)
+        unlabelled = [port for port in ports if port not in RAILS and port not in nets]
+        if unlabelled:
+            raise AbutmentError(f"{path}: port {', '.join(unlabelled)} of {name} has no label in its GDS")
+        lines.append(f"X{index} {' '.join(port if port in RAILS else nets[port] for port in ports)} {name}")
     lines.append(f".ENDS {BLOCK}")
     return "\n".join(list(definitions.values()) + lines) + "\n"
 
@@ -125,11 +146,12 @@ def verilog(instances, verilog_folder):
         except LefError as error:
             raise AbutmentError(str(error)) from None
         modules[name] = path.read_text().strip()
+        nets = block_nets(pins, index)
         for pin in pins:
             if pin not in directions:
                 raise AbutmentError(f"{path}: {name} has no port {pin}")
-            declarations.append(f"    {directions[pin].lower()} {pin}{index}")
-        connections = ", ".join(f".{pin}({pin}{index})" for pin in pins)
+            declarations.append(f"    {directions[pin].lower()} {nets[pin]}")
+        connections = ", ".join(f".{pin}({nets[pin]})" for pin in pins)
         bodies.append(f"    {name} slice{index} ({connections});")
     top = [
         f"module {BLOCK} (",
@@ -148,11 +170,13 @@ def verilog(instances, verilog_folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Abut every ordered pair of slices into one test block")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--tile", action="append", default=[],
+                        help="a tile to place with the first slice on both sides (repeatable)")
     parser.add_argument("--out", default=str(ROOT / "build" / "abutment"))
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     try:
-        sequence = pair_sequence(args.cells)
+        sequence = pair_sequence(args.cells, args.tile)
         layout, instances = build_layout(sequence, ROOT / "build" / "gds")
         cdl = schematic(instances, ROOT / "cells")
         model = verilog(instances, ROOT / "cells")

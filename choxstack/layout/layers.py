@@ -15,6 +15,10 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
 HVI = (75, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -27,4 +31,5 @@ METALS = {
     "li1": (LI1, LI1_LABEL),
     "met1": (MET1, MET1_LABEL),
     "met2": (MET2, MET2_LABEL),
+    "met3": (MET3, MET3_LABEL),
 }

@@ -91,8 +91,9 @@ def _region(layout, cell, spec):
     return db.Region(cell.begin_shapes_rec(layout.layer(*spec)))
 
 
+# A tile's slices keep their own boundaries, so only the top cell's counts.
 def boundary_of(path, layout, cell):
-    shapes = _region(layout, cell, BOUNDARY)
+    shapes = db.Region(cell.shapes(layout.layer(*BOUNDARY)))
     spec = f"{BOUNDARY[0]}/{BOUNDARY[1]}"
     if shapes.is_empty():
         raise LefError(f"{path}: {cell.name} has no boundary on {spec}")
@@ -120,7 +121,9 @@ def split_metal(path, layout, cell, boundary):
 
         pieces = list(metal.each())
         nets = {}
-        labels = db.Texts(cell.begin_shapes_rec(layout.layer(*label)))
+        # Signoff reads the labels of the top cell only, and a tile's slices keep
+        # their own, so the labels below the top are ignored here too.
+        labels = db.Texts(cell.shapes(layout.layer(*label)))
         for text in labels.each():
             point = text.position()
             under = [index for index, piece in enumerate(pieces) if piece.inside(point)]
@@ -205,12 +208,12 @@ def abstract(cell_name, gds, verilog):
             raise LefError(f"{gds}: label {name} names no port of {cell_name} in {verilog}")
     for name in ports:
         if name not in pins:
-            raise LefError(f"{gds}: port {name} of {verilog} has no label on li1, met1 or met2")
+            raise LefError(f"{gds}: port {name} of {verilog} has no label on li1, met1, met2 or met3")
     return lef_text(gds, cell_name, boundary, ports, pins, obstructions)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the LEF abstract of a finished slice")
+    parser = argparse.ArgumentParser(description="Write the LEF abstract of a finished slice or tile")
     parser.add_argument("cell")
     parser.add_argument("--gds", help="finished GDS (default build/gds/CELL.gds)")
     parser.add_argument("--verilog", help="functional model (default cells/CELL.v)")

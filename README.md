@@ -11,6 +11,8 @@ The slices built so far:
 | chox_and4c | as A, every PMOS as wide as its stage's NMOS | as A |
 | chox_and4d | as A, with A's widths | reversed, D nearest VGND |
 
+chox_and4a_tile4 shows that slices work as a block: four chox_and4a abutted at their pitch, sharing their rails, with one enable EN on a met3 bus track that feeds the D pin of every slice (inputs A0 to C3 and EN, outputs X0 to X3 with Xi = Ai & Bi & Ci & EN). choxstack/layout/tile.py draws it from the finished slices, and its schematic and Verilog are written by hand.
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine:
@@ -36,7 +38,7 @@ Python packages are pinned in pyproject.toml. klayout is held below 0.30 because
 
 ## Sign-off
 
-`signoff run signoff/choxstack_3v3.toml` and `signoff run signoff/choxstack_5v0.toml` judge the same slices with the Liberty, benches and rows of each supply, and each ends with one verdict line. The planted faults run in the 3.3 V configuration only. `signoff run signoff/choxstack_abutment.toml` judges chox_pairs, a test block in which every ordered pair of slices abuts once, for DRC, LVS, LEF and logic. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make test` prints after every run. Each row there gives the plain reason why a check, cell, figure or fault of the specification is not met or not built yet. No release is cut while the list holds a row.
+`signoff run signoff/choxstack_3v3.toml` and `signoff run signoff/choxstack_5v0.toml` judge the same slices with the Liberty, benches and rows of each supply, and each ends with one verdict line. The planted faults run in the 3.3 V configuration only. `signoff run signoff/choxstack_abutment.toml` judges chox_pairs, a test block in which every ordered pair of slices abuts once and the tile stands between two chox_and4a, for DRC, LVS, LEF and logic. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make test` prints after every run. Each row there gives the plain reason why a check, cell, figure or fault of the specification is not met or not built yet. No release is cut while the list holds a row.
 
 signoff's drc does not judge the implant, npc, hvntm and hvi enclosure rules of thick-oxide layouts. rules/hv_extra.drc, our own KLayout deck, checks them on every finished GDS in build/gds (`make rules`, part of `make test`), and signoff/pending carries a row that says so.
 
@@ -53,7 +55,7 @@ For each cell, `make CELL` runs these steps:
 
 ## Characterisation
 
-`signoff extract` writes build/extracted/CELL.spice, the netlist with parasitics that signoff itself simulates. choxstack/characterise.py runs one ngspice process per cell and corner on it and writes build/lib/chox_CORNER.lib for the tt, ss and ff corners of each configuration (chox_tt_025C_3v30, chox_ss_125C_3v00 and chox_ff_000C_3v60 at 3.3 V, chox_tt_025C_5v00, chox_ss_125C_4v50 and chox_ff_000C_5v50 at 5 V), with the same grid at both supplies and the time of each process and configuration printed. The grid is 5 input transitions by 5 loads, with one transient per grid point and input carrying both output edges. `make views` copies the Liberty to lib/, and signoff compares the two. The specify block of cells/CELL.v is generated from the committed tt Liberty at 0.3 ns and 10 fF by `make specify`.
+`signoff extract` writes build/extracted/CELL.spice, the netlist with parasitics that signoff itself simulates. choxstack/characterise.py runs one ngspice process per cell and corner on it and writes build/lib/chox_CORNER.lib for the tt, ss and ff corners of each configuration (chox_tt_025C_3v30, chox_ss_125C_3v00 and chox_ff_000C_3v60 at 3.3 V, chox_tt_025C_5v00, chox_ss_125C_4v50 and chox_ff_000C_5v50 at 5 V), with the same grid at both supplies and the time of each process and configuration printed. The grid is 5 input transitions by 5 loads for a slice and 3 by 3 for the tile, with one transient per grid point and input carrying both output edges. The tile's EN-to-Xi energy arcs are taken with only slice i's A, B and C high, and its Liberty gives the leakage of seven stated states instead of all 8192. `make views` copies the Liberty to lib/, and signoff compares the two. The specify block of cells/CELL.v is generated from the committed tt Liberty at 0.3 ns and 10 fF by `make specify`.
 
 ## Study
 
@@ -74,7 +76,7 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | target | builds |
 | --- | --- |
 | all (default) | library, abutment block and study |
-| chox_and4a to chox_and4d | build/gds/CELL.gds and build/lef/CELL.lef |
+| chox_and4a to chox_and4d, chox_and4a_tile4 | build/gds/CELL.gds and build/lef/CELL.lef |
 | library | both configurations |
 | 3v3, 5v0 | every cell of one configuration, with its Liberty |
 | characterise | build/lib/*.lib from the extracted netlists |
@@ -85,7 +87,7 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | datasheet | the generated tables of doc/datasheets/*.md |
 | corners | build/study/corners.txt, every slice's bench at sf and fs (0 C, 3.6 V) and ff (125 C, 3.6 V) |
 | report | doc/comparison.md and its two plots, and prints the misses of the hand model |
-| abutment | build/gds/chox_pairs.gds, every ordered pair of slices side by side |
+| abutment | build/gds/chox_pairs.gds, every ordered pair of slices side by side and the tile between two chox_and4a |
 | views | copies the rebuilt LEF and Liberty to lef/ and lib/ |
 | rules | the own thick-oxide rule deck on every build/gds file |
 | test | pytest, the own rule deck, signoff, then the report |

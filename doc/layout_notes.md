@@ -89,6 +89,16 @@ D's placement printed by lclayout:
     (VPWR, A, NAND) | (NAND, B, VPWR) | (VPWR, C, NAND) | (NAND, D, VPWR) | (VPWR, NAND, X)
      (NAND, A, S3)  |   (S3, B, S2)   |   (S2, C, S1)   |  (S1, D, VGND)  | (VGND, NAND, X)
 
+## chox_and4a_tile4
+
+The tile is drawn by choxstack/layout/tile.py and not by lclayout: four instances of the finished chox_and4a at its pitch of 12 tracks, so 24.0 by 5.6 um, sharing their abutted rails, taps, nwell and hvi. Nothing inside a slice is redrawn. EN runs on met3 along the bus track that every slice leaves free (y = 2.9 um, 0.33 um wide, edge to edge, so two tiles side by side share EN), with a via2 on each D pin's met2 track. The via2's met2 landing overlaps the top of the D pin's stripe, so no other met2 is added. The D stripes are no pins of the tile, and its LEF covers them as obstructions.
+
+The tile's own ports are labelled in the top cell: EN on met3, Ai, Bi, Ci and Xi on the slices' met2 pins, VPWR and VGND on the rails. The abutment block places the tile between two chox_and4a.
+
+The EN bus crosses the X pins of the slices, with 0.036 fF of coupling to each of X0 to X2 and 0.018 fF to X3 in the extraction. A sharp EN rise (0.03 ns) lifts an idle output by 30 mV at ss 3.0 V with 1 fF on it, 1 % of the swing, and the output is back on its rail well before the window's end. The characteriser allows an idle output a glitch of up to 10 % of the swing and holds it within 1 % of its rail at the end of each window.
+
+signoff reads A0 to A3, B0 to B3, C0 to C3 and X0 to X3 as buses and drives their bits together in its arcs check, so all four slices switch in its simulations. Its energy items print one bit's Liberty figure beside the supplies' energy of four slices (194.1 against 776.6 fJ for A0 at tt 3.3 V in the run at the commit that added the tile) and pass. Its EN capacitance, as charge over swing with every slice's stack open, is 19.9 to 21.0 fF in the six corners against the Liberty's 15.7 to 16.2 fF, which is taken with one slice open as each EN arc is, and this is within its factor of 1.35.
+
 ## Finishing
 
 The finishing step takes the lclayout GDS through one Magic pass, so nsdm, psdm, npc and hvntm are drawn by the kit's own rules. It checks that Magic left diffusion, taps, poly, li1 and met1 unchanged before it takes the implant layers back. lclayout's own taps are switched off in the technology file. The substrate tap and the well tap are drawn under the rails at the places that slice.toml gives.
