@@ -132,7 +132,7 @@ report: study corners
 
 # Rewrites the generated tables of each datasheet; run it on a committed tree, so the commit it names holds the sources.
 datasheet: library study
-	$(PY) -m choxstack.datasheet $(CELLS)
+	$(PY) -m choxstack.datasheet $(CELLS) $(TILES)
 
 # TESTS AND SIGNOFF
 pytest: all

@@ -6,8 +6,10 @@ import sys
 
 from liberty.parser import parse_liberty
 
+from choxstack import characterise, spice
 from choxstack.cdl import CdlError, read_cdl
-from choxstack.characterise import SPEC_LOAD_FF, SPEC_TRANSITION_NS
+from choxstack.characterise import SPEC_LOAD_FF, SPEC_TRANSITION_NS, CharacteriseError
+from choxstack.layout.template import TemplateError, load_template
 from choxstack.specify import SpecifyError, committed_liberty, read_delays, typical_liberty
 from choxstack.study import leakage, penfield, stack
 from choxstack.study.leakage import LeakageError, read_table
@@ -81,26 +83,28 @@ def _cell_group(library, path, cell):
     return cells[0]
 
 
+def _read_liberty(path):
+    try:
+        return parse_liberty(path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: missing") from None
+    except Exception as error:
+        raise DatasheetError(f"{path}: unreadable Liberty ({error})") from None
+
+
 def _liberty(corner, config):
     try:
         path = committed_liberty(corner, config)
     except SpecifyError as error:
         raise DatasheetError(str(error)) from None
-    try:
-        return path, parse_liberty(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: missing") from None
+    return path, _read_liberty(path)
 
 
 def capacitance_table(cell, revision, config=None):
     if config is not None:
         return _capacitance_rows(cell, revision, *_liberty("tt", config))
     path = typical_liberty()
-    try:
-        library = parse_liberty(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: missing") from None
-    return _capacitance_rows(cell, revision, path, library)
+    return _capacitance_rows(cell, revision, path, _read_liberty(path))
 
 
 def _capacitance_rows(cell, revision, path, library):
@@ -129,7 +133,7 @@ def delay_table(cell, revision, config=None):
             transitions = read_delays(path, cell, tables=("rise_transition", "fall_transition"))
         except SpecifyError as error:
             raise DatasheetError(str(error)) from None
-        for arc in sorted(delays):
+        for arc in sorted(delays, key=lambda arc: (arc[1], arc[0])):
             rise, fall = delays[arc]
             rise_slew, fall_slew = transitions[arc]
             rows.append((corner, f"{arc[0]} to {arc[1]}", f"{rise:.3f}", f"{fall:.3f}",
@@ -140,21 +144,97 @@ def delay_table(cell, revision, config=None):
     return f"{markdown(header, rows)}\n\n{note}"
 
 
+def _pins(group, direction):
+    return [str(pin.args[0]).strip('"') for pin in group.get_groups("pin") if str(pin["direction"]) == direction]
+
+
+# The cell as the characteriser sees it, rebuilt from the Liberty's own pins
+# and functions, so that the states it lists are checked against the rule that
+# chose them.
+def _logic_model(group, path, cell):
+    inputs = _pins(group, "input")
+    if not inputs:
+        raise DatasheetError(f"{path}: {cell} has no input pin")
+    functions, sides, logic = {}, {}, {}
+    try:
+        for pin in group.get_groups("pin"):
+            if str(pin["direction"]) != "output":
+                continue
+            output = str(pin.args[0]).strip('"')
+            if pin["function"] is None:
+                raise DatasheetError(f"{path}: {cell} output {output} has no function")
+            expression = str(pin["function"]).strip('"')
+            support = [name for name in inputs if name in re.findall(r"\w+", expression)]
+            source = f"{path}: {cell} {output}"
+            functions[output], logic[output] = characterise.parse_function(expression, support, source)
+            sides[output] = characterise.side_states(source, support, logic[output])
+        return characterise.Cell(cell, (), tuple(inputs), tuple(functions), functions, sides, 0.0, logic)
+    except CharacteriseError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def _level_names(names, levels):
+    high = [name for name, level in zip(names, levels) if level]
+    low = [name for name, level in zip(names, levels) if not level]
+    if not high:
+        return "none"
+    if not low:
+        return "all"
+    if len(low) < len(high):
+        return "all but " + ", ".join(low)
+    return ", ".join(high)
+
+
 def liberty_leakage_table(cell, revision, config):
     path, library = _liberty("ff", config)
     group = _cell_group(library, path, cell)
-    voltage = float(library["nom_voltage"])
-    rows = []
+    model = _logic_model(group, path, cell)
+    inputs = model.inputs
+    try:
+        voltage = float(library["nom_voltage"])
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{path}: no nom_voltage") from None
+
+    powers = {}
     for leak in group.get_groups("leakage_power"):
         when = str(leak["when"]).strip('"')
-        levels = {term.lstrip("!"): "0" if term.startswith("!") else "1" for term in when.split("&")}
-        if sorted(levels) != ["A", "B", "C", "D"]:
-            raise DatasheetError(f"{path}: {cell} leakage state {when!r} is not one of A, B, C and D")
-        power = float(leak["value"])
-        rows.append(("".join(levels[pin] for pin in "ABCD"), f"{power / voltage:.4g}", f"{power:.4g}"))
-    if len(rows) != 16 or len({row[0] for row in rows}) != 16:
-        raise DatasheetError(f"{path}: {cell} has {len(rows)} leakage states, not the 16 of four inputs")
-    table = markdown(("ABCD", f"I ({voltage:g} V, pA)", "P (pW)"), sorted(rows))
+        terms = when.split("&")
+        levels = {term.lstrip("!"): 0 if term.startswith("!") else 1 for term in terms}
+        if len(terms) != len(inputs) or sorted(levels) != sorted(inputs):
+            raise DatasheetError(f"{path}: {cell} leakage state {when!r} does not set each input of "
+                                 f"{' '.join(inputs)} once")
+        state = tuple(levels[pin] for pin in inputs)
+        if state in powers:
+            raise DatasheetError(f"{path}: {cell} lists leakage state {when!r} twice")
+        try:
+            powers[state] = float(leak["value"])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path}: {cell} leakage state {when!r} has no number") from None
+
+    stated = characterise.leakage_states(model)
+    if set(powers) != set(stated):
+        strays = [state for state in powers if state not in stated]
+        missing = [state for state in stated if state not in powers]
+        detail = (f"{characterise.state_when(model, strays[0])} is not one of them" if strays else
+                  f"{characterise.state_when(model, missing[0])} is missing")
+        raise DatasheetError(f"{path}: {cell} has {len(powers)} leakage states, not the {len(stated)} "
+                             f"that the characteriser lists, and {detail}")
+
+    current = f"I ({voltage:g} V, pA)"
+    if len(stated) == 2 ** len(inputs):
+        rows = sorted(("".join(map(str, state)), f"{powers[state] / voltage:.4g}", f"{powers[state]:.4g}")
+                      for state in stated)
+        table = markdown(("".join(inputs), current, "P (pW)"), rows)
+        return f"{table}\n\n{origin([path], revision)}"
+
+    # Wide cells list a few states only, which read better by name than as bits.
+    rows = []
+    for state in stated:
+        levels = dict(zip(inputs, state))
+        outputs = [model.logic[output](levels) for output in model.outputs]
+        rows.append((_level_names(inputs, state), _level_names(model.outputs, outputs),
+                     f"{powers[state] / voltage:.4g}", f"{powers[state]:.4g}"))
+    table = markdown(("inputs high", "outputs high", current, "P (pW)"), rows)
     return f"{table}\n\n{origin([path], revision)}"
 
 
@@ -316,19 +396,34 @@ def fill(text, tables, path):
     return updated
 
 
+def tiles():
+    try:
+        return load_template().get("tile", {})
+    except TemplateError as error:
+        raise DatasheetError(str(error)) from None
+
+
 def tables_of(cell, revision):
     tables = {
-        "sizes": sizes_table(cell, revision),
         "area": area_table(cell, revision),
         "capacitance": capacitance_table(cell, revision),
         "delay": delay_table(cell, revision),
-        "leakage": leakage_table(cell, revision),
-        "stack": stack_table(cell, revision),
-        "sizing": sizing_table(cell, revision),
         "capacitance_5v0": capacitance_table(cell, revision, CONFIG_5V0),
         "delay_5v0": delay_table(cell, revision, CONFIG_5V0),
         "leakage_5v0": liberty_leakage_table(cell, revision, CONFIG_5V0),
     }
+
+    # A tile has no study of its own, so its 3.3 V leakage is the Liberty's too.
+    if cell in tiles():
+        tables["leakage"] = liberty_leakage_table(cell, revision, spice.CONFIG)
+        return tables
+
+    tables.update({
+        "sizes": sizes_table(cell, revision),
+        "leakage": leakage_table(cell, revision),
+        "stack": stack_table(cell, revision),
+        "sizing": sizing_table(cell, revision),
+    })
     if penfield_path(cell) is not None:
         tables["penfield"] = penfield_table(penfield_path(cell), revision)
     return tables

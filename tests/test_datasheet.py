@@ -247,23 +247,32 @@ def small_library(tmp_path, vdd=5.5):
     return path, cell
 
 
-def test_liberty_leakage_of_a_one_input_cell_fails(study, monkeypatch):
+def test_liberty_leakage_of_a_one_input_cell(study, monkeypatch):
     path, cell = small_library(study)
     monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, config: path)
-    with pytest.raises(DatasheetError, match="leakage state '!?A' is not one of A, B, C and D"):
-        datasheet.liberty_leakage_table(cell.name, "abc1234", "nokit.toml")
+    text = datasheet.liberty_leakage_table(cell.name, "abc1234", "nokit.toml")
+    assert table_lines(text)[0] == "| A | I (5.5 V, pA) | P (pW) |"
+    assert body_cells(text) == [["0", f"{1 / 5.5:.4g}", "1"], ["1", f"{3 / 5.5:.4g}", "3"]]
 
 
-def test_liberty_leakage_by_hand(study, monkeypatch):
-    tmp_path = study
+def case_liberty(tmp_path, leaks):
     lines = ["library (case) {", "  nom_voltage : 5.5;", "  cell (chox_case) {"]
-    for key in range(16):
-        levels = f"{key:04b}"
-        when = "&".join(pin if level == "1" else f"!{pin}" for pin, level in zip("ABCD", levels))
-        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {key + 1.1};", "    }"]
+    for pin in "ABCD":
+        lines += [f"    pin ({pin}) {{", "      direction : input;", "    }"]
+    for when, value in leaks:
+        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value};", "    }"]
     lines += ["  }", "}"]
     path = tmp_path / "case.lib"
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_liberty_leakage_by_hand(study, monkeypatch):
+    leaks = []
+    for key in range(16):
+        levels = f"{key:04b}"
+        leaks.append(("&".join(pin if level == "1" else f"!{pin}" for pin, level in zip("ABCD", levels)), key + 1.1))
+    path = case_liberty(study, leaks)
     monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, config: path)
     rows = body_cells(datasheet.liberty_leakage_table("chox_case", "abc1234", "nokit.toml"))
     assert rows[0] == ["0000", f"{1.1 / 5.5:.4g}", "1.1"]  # P / VDD in pA from pW
@@ -272,13 +281,17 @@ def test_liberty_leakage_by_hand(study, monkeypatch):
 
 
 def test_liberty_leakage_missing_a_state_fails(study, monkeypatch):
-    tmp_path = study
-    lines = ["library (case) {", "  nom_voltage : 5.5;", "  cell (chox_case) {",
-             "    leakage_power () {", '      when : "!A&!B&!C&!D";', "      value : 1.0;", "    }", "  }", "}"]
-    path = tmp_path / "case.lib"
-    path.write_text("\n".join(lines) + "\n")
+    path = case_liberty(study, [("!A&!B&!C&!D", 1.0)])
     monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, config: path)
-    with pytest.raises(DatasheetError, match="1 leakage states, not the 16"):
+    with pytest.raises(DatasheetError, match="1 leakage states, not the 16 .*, and !A&!B&!C&D is missing"):
+        datasheet.liberty_leakage_table("chox_case", "abc1234", "nokit.toml")
+
+
+@pytest.mark.parametrize("when", ["!A&!B&!C", "!A&!B&!C&!C", "!A&!B&!C&!D&!E"])
+def test_liberty_leakage_state_that_misses_an_input_fails(study, monkeypatch, when):
+    path = case_liberty(study, [(when, 1.0)])
+    monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, config: path)
+    with pytest.raises(DatasheetError, match="does not set each input of A B C D once"):
         datasheet.liberty_leakage_table("chox_case", "abc1234", "nokit.toml")
 
 
@@ -313,3 +326,129 @@ def test_every_cell_names_the_revision_read_before_any_write(monkeypatch, tmp_pa
     assert datasheet.main(["first", "second"]) == 0
     assert "second at abc1234\n" in (folder / "second.md").read_text()
     assert "first at abc1234\n" in (folder / "first.md").read_text()
+
+
+# TILE
+
+TILE = "chox_and4a_tile4"
+TILE_FRAME = datasheet.ROOT / "doc" / "datasheets" / f"{TILE}.md"
+TILE_TABLES = ["area", "capacitance", "capacitance_5v0", "delay", "delay_5v0", "leakage", "leakage_5v0"]
+
+
+def tile_liberty(folder, **changes):
+    # The tile stand-in of the characteriser's tests, written by its own writer
+    from test_characterise import CORNERS, TILE_CONFIG, views_by_hand
+    from choxstack import characterise
+
+    tile = characterise.read_cell(TILE_CONFIG, TILE)
+    leaks = {characterise.state_key(levels): (number + 1) * 1e-12
+             for number, levels in enumerate(characterise.leakage_states(tile))}
+    path = folder / "chox_tile_case.lib"
+    path.write_text(characterise.liberty_text(CORNERS[0], [views_by_hand(tile, **{**leaks, **changes})]))
+    return path
+
+
+@pytest.fixture()
+def tile_case(study, monkeypatch):
+    path = tile_liberty(study)
+    monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, *config: path)
+    return path
+
+
+def test_tile_leakage_names_the_stated_states(tile_case):
+    text = datasheet.liberty_leakage_table(TILE, "abc1234", "nokit.toml")
+    assert table_lines(text)[0] == "| inputs high | outputs high | I (3.3 V, pA) | P (pW) |"
+    # 1 pA more in each state, in the characteriser's order
+    assert body_cells(text) == [
+        [high, outputs, f"{number + 1:.4g}", f"{(number + 1) * 3.3:.4g}"]
+        for number, (high, outputs) in enumerate([
+            ("none", "none"), ("all", "all"),
+            *((f"A{i}, B{i}, C{i}, EN", f"X{i}") for i in range(4)),
+            ("all but EN", "none"),
+        ])]
+    assert text.endswith("at commit abc1234.")
+
+
+def test_tile_delay_rows_go_by_output(study, monkeypatch):
+    path = tile_liberty(study, en_x2_0_0_delay_rise=4e-10, a0_x0_0_0_slew_fall=1.7e-10)
+    monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, *config: path)
+    rows = body_cells(datasheet.delay_table(TILE, "abc1234", "nokit.toml"))
+    arcs = [f"{pin} to X{i}" for i in range(4) for pin in (f"A{i}", f"B{i}", f"C{i}", "EN")]
+    assert [row[:2] for row in rows] == [[corner, arc] for corner in ("tt", "ss") for arc in arcs]
+    assert rows[arcs.index("EN to X2")][2:] == ["0.400", "0.500", "0.150", "0.160"]
+    assert rows[arcs.index("A0 to X0")][2:] == ["0.300", "0.500", "0.150", "0.170"]
+    assert rows[arcs.index("EN to X3")][2:] == ["0.300", "0.500", "0.150", "0.160"]
+
+
+def test_tile_capacitance_of_every_input(study, monkeypatch):
+    path = tile_liberty(study, en_x1_0_0_input_fall=6.5e-15 * 3.3)
+    monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, *config: path)
+    rows = body_cells(datasheet.capacitance_table(TILE, "abc1234", "nokit.toml"))
+    assert [row[0] for row in rows] == sorted(f"{pin}{i}" for pin in "ABC" for i in range(4)) + ["EN"]
+    assert rows[-1] == ["EN", "4.40", "6.50"]
+    assert rows[0] == ["A0", "4.40", "4.30"]
+
+
+def drop_group(text, start):
+    begin = text.index(start)
+    return text[:begin] + text[text.index("    }\n", begin) + len("    }\n"):]
+
+
+NONE_HIGH = "!A0&!B0&!C0&!A1&!B1&!C1&!A2&!B2&!C2&!A3&!B3&!C3&!EN"
+ALL_BUT_EN = "A0&B0&C0&A1&B1&C1&A2&B2&C2&A3&B3&C3&!EN"
+
+
+@pytest.mark.parametrize("edit, problem", [
+    (lambda text: drop_group(text, f'    leakage_power () {{\n      when : "{ALL_BUT_EN}"'),
+     f"has 6 leakage states, not the 7 that the characteriser lists, and {ALL_BUT_EN} is missing"),
+    (lambda text: text.replace(f'"{ALL_BUT_EN}"', f'"{ALL_BUT_EN.replace("A3&", "!A3&")}"'),
+     f"has 7 leakage states, not the 7 .*, and {ALL_BUT_EN.replace('A3&', '!A3&')} is not one of them"),
+    (lambda text: text.replace(f'"{ALL_BUT_EN}"', f'"{NONE_HIGH}"'), "lists leakage state .* twice"),
+    (lambda text: text.replace(f'"{NONE_HIGH}"', f'"{NONE_HIGH[:-4]}"'), "does not set each input of A0 B0"),
+    (lambda text: text.replace('function : "(A1 & B1 & C1 & EN)";', ""), "output X1 has no function"),
+    (lambda text: text.replace('function : "(A1 & B1 & C1 & EN)";', 'function : "(A1 & B1 & Q1 & EN)";'),
+     "X1: function names Q1, which is no input"),
+    (lambda text: text.replace(f'"{NONE_HIGH}";\n      value : ', f'"{NONE_HIGH}";\n      value : x'),
+     "has no number"),
+    (lambda text: text.replace(f"cell ({TILE})", "cell (chox_other)"), f"no cell {TILE}"),
+])
+def test_garbled_tile_liberty_fails(tile_case, edit, problem):
+    tile_case.write_text(edit(tile_case.read_text()))
+    with pytest.raises(DatasheetError, match=problem):
+        datasheet.liberty_leakage_table(TILE, "abc1234", "nokit.toml")
+
+
+def test_tile_liberty_without_its_file_fails(tile_case):
+    tile_case.unlink()
+    with pytest.raises(DatasheetError, match=r"chox_tile_case\.lib: missing"):
+        datasheet.liberty_leakage_table(TILE, "abc1234", "nokit.toml")
+
+
+@pytest.mark.parametrize("levels, names", [
+    ((1, 0, 0), "A"), ((0, 1, 1), "all but A"), ((1, 1, 0), "all but C"), ((0, 0, 1), "C"),
+    ((1, 1, 0, 0), "A, B"), ((0, 0, 0), "none"), ((1, 1, 1), "all"),
+])
+def test_state_names_the_fewer_inputs(levels, names):
+    assert datasheet._level_names("ABCD"[:len(levels)], levels) == names
+
+
+def test_tile_takes_the_liberty_tables_only(study, other_tables):
+    assert TILE in datasheet.tiles()
+    tables = datasheet.tables_of(TILE, "abc1234")
+    assert sorted(tables) == TILE_TABLES
+    assert tables["leakage"] == f"liberty_leakage_table of {TILE}({datasheet.spice.CONFIG!r},)"
+    assert tables["leakage_5v0"] == f"liberty_leakage_table of {TILE}({datasheet.CONFIG_5V0!r},)"
+
+
+def test_tile_datasheet_has_a_place_for_each_table():
+    places = [match["name"] for match in datasheet.TABLE.finditer(TILE_FRAME.read_text())]
+    assert sorted(places) == TILE_TABLES
+
+
+def test_unreadable_template_fails(monkeypatch, other_tables):
+    def broken():
+        raise datasheet.TemplateError("tech/slice.toml: missing")
+
+    monkeypatch.setattr(datasheet, "load_template", broken)
+    with pytest.raises(DatasheetError, match="slice.toml: missing"):
+        datasheet.tables_of(TILE, "abc1234")
