@@ -40,7 +40,7 @@ The tile is four slice pitches wide and as high as a slice.
 | --- | --- | --- |
 | 24.000 | 5.600 | 134.40 |
 
-Made by `make datasheet` from lef/chox_and4a_tile4.lef at commit a052954-dirty.
+Made by `make datasheet` from lef/chox_and4a_tile4.lef at commit bc6694a.
 <!-- end table -->
 
 ## Pin capacitance
@@ -64,7 +64,7 @@ Charge over swing at tt (3.3 V, 25 C). EN is measured with one slice's stack ope
 | C3 | 4.14 | 4.11 |
 | EN | 15.52 | 15.80 |
 
-Made by `make datasheet` from lib/chox_tt_025C_3v30.lib at commit a052954-dirty.
+Made by `make datasheet` from lib/chox_tt_025C_3v30.lib at commit bc6694a.
 <!-- end table -->
 
 ## Delay and transition
@@ -107,7 +107,7 @@ The arcs of each output are close to those of a lone chox_and4a, with EN in plac
 | ss | C3 to X3 | 0.540 | 0.510 | 0.228 | 0.182 |
 | ss | EN to X3 | 0.511 | 0.471 | 0.228 | 0.178 |
 
-At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `make datasheet` from lib/chox_tt_025C_3v30.lib, lib/chox_ss_125C_3v00.lib at commit a052954-dirty.
+At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `make datasheet` from lib/chox_tt_025C_3v30.lib, lib/chox_ss_125C_3v00.lib at commit bc6694a.
 <!-- end table -->
 
 ## Leakage
@@ -125,7 +125,7 @@ The VPWR current and the static power P = I x VDD of the seven stated states at 
 | A3, B3, C3, EN | X3 | 3.061 | 11.02 |
 | all but EN | none | 10.6 | 38.15 |
 
-Made by `make datasheet` from lib/chox_ff_000C_3v60.lib at commit a052954-dirty.
+Made by `make datasheet` from lib/chox_ff_000C_3v60.lib at commit bc6694a.
 <!-- end table -->
 
 ## 5 V operation
@@ -149,7 +149,7 @@ The same layout at 5 V, from the Liberty of the 5 V configuration: pin capacitan
 | C3 | 4.26 | 4.24 |
 | EN | 15.66 | 16.00 |
 
-Made by `make datasheet` from lib/chox_tt_025C_5v00.lib at commit a052954-dirty.
+Made by `make datasheet` from lib/chox_tt_025C_5v00.lib at commit bc6694a.
 <!-- end table -->
 
 <!-- table delay_5v0 -->
@@ -188,7 +188,7 @@ Made by `make datasheet` from lib/chox_tt_025C_5v00.lib at commit a052954-dirty.
 | ss | C3 to X3 | 0.357 | 0.371 | 0.161 | 0.136 |
 | ss | EN to X3 | 0.350 | 0.343 | 0.160 | 0.132 |
 
-At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `make datasheet` from lib/chox_tt_025C_5v00.lib, lib/chox_ss_125C_4v50.lib at commit a052954-dirty.
+At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `make datasheet` from lib/chox_tt_025C_5v00.lib, lib/chox_ss_125C_4v50.lib at commit bc6694a.
 <!-- end table -->
 
 <!-- table leakage_5v0 -->
@@ -202,5 +202,5 @@ At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `ma
 | A3, B3, C3, EN | X3 | 13.36 | 73.5 |
 | all but EN | none | 27.73 | 152.5 |
 
-Made by `make datasheet` from lib/chox_ff_000C_5v50.lib at commit a052954-dirty.
+Made by `make datasheet` from lib/chox_ff_000C_5v50.lib at commit bc6694a.
 <!-- end table -->
