@@ -198,10 +198,10 @@ def test_verilog_without_assign_fails(tmp_path):
 
 # FIGURES BY HAND
 
-def hand_figures(cell, corner, **changes):
+def figures_by_hand(cell, grid, corner=CORNERS[0], **changes):
     vdd = corner.corner.vdd
     figures = {}
-    for step in characterise.arc_steps(cell, SPEC_POINT):
+    for step in characterise.arc_steps(cell, grid):
         key = step.key
         figures.update({
             f"{key}_delay_rise": 3e-10, f"{key}_delay_fall": 5e-10,
@@ -210,12 +210,17 @@ def hand_figures(cell, corner, **changes):
             f"{key}_input_rise": -4.4e-15 * vdd, f"{key}_input_fall": 4.3e-15 * vdd,
             f"{key}_high": vdd, f"{key}_end": step.stop * 1e-9, f"{key}_low": 0.0,
         })
-    for levels in characterise.leakage_states(cell):
+        for output, level in step.quiet:
+            figures.update({f"{key}_quiet_{output.lower()}{moment}": level * vdd for moment in ("", "_fall", "_end")})
+    for levels in characterise.measured_states(cell):
         figures[characterise.state_key(levels)] = 1e-9
-    figures["leak_1111"] = 1e-6
-    figures["leak_0111"] = 0.5e-6
     figures.update(changes)
     return spice.Figures(figures, "hand figures")
+
+
+# A slice leaks 1 uA with every input high and 0.5 uA with only A low
+def hand_figures(cell, corner, **changes):
+    return figures_by_hand(cell, SPEC_POINT, corner, **{"leak_1111": 1e-6, "leak_0111": 0.5e-6, **changes})
 
 
 def hand_views(cell, **changes):
@@ -792,26 +797,6 @@ def test_input_named_by_no_function_fails(tmp_path):
 
 
 # TILE: FIGURES BY HAND
-
-def figures_by_hand(cell, grid, **changes):
-    vdd = CORNERS[0].corner.vdd
-    figures = {}
-    for step in characterise.arc_steps(cell, grid):
-        key = step.key
-        figures.update({
-            f"{key}_delay_rise": 3e-10, f"{key}_delay_fall": 5e-10,
-            f"{key}_slew_rise": 1.5e-10, f"{key}_slew_fall": 1.6e-10,
-            f"{key}_supply_rise": -60e-15, f"{key}_supply_fall": -50e-15,
-            f"{key}_input_rise": -4.4e-15 * vdd, f"{key}_input_fall": 4.3e-15 * vdd,
-            f"{key}_high": vdd, f"{key}_end": step.stop * 1e-9, f"{key}_low": 0.0,
-        })
-        for output, level in step.quiet:
-            figures.update({f"{key}_quiet_{output.lower()}{moment}": level * vdd for moment in ("", "_fall", "_end")})
-    for levels in characterise.measured_states(cell):
-        figures[characterise.state_key(levels)] = 1e-9
-    figures.update(changes)
-    return spice.Figures(figures, "hand figures")
-
 
 def views_by_hand(cell, grid=SPEC_POINT, **changes):
     return characterise.cell_views(cell, CORNERS[0], grid, figures_by_hand(cell, grid, **changes),

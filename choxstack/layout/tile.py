@@ -4,6 +4,7 @@ import sys
 
 import klayout.db as db
 
+from choxstack.layout import lef
 from choxstack.layout.finish import GROUND, SUPPLY
 from choxstack.layout.layers import BOUNDARY, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, MET3_PIN, VIA2
 from choxstack.layout.template import ROOT, SLICE_TOML, TemplateError, cell_geometry, load_template
@@ -58,20 +59,10 @@ def tile_settings(template, name, path=SLICE_TOML):
 
 # FINISHED SLICE
 def read_slice(path, name):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise TileError(f"{path}: missing")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TileError(f"{path}: unreadable ({error})") from None
-    if abs(layout.dbu - DBU_UM) > 1e-9:
-        raise TileError(f"{path}: database unit is {layout.dbu} um, not {DBU_UM} um")
-    cell = layout.cell(name)
-    if cell is None:
-        raise TileError(f"{path}: no cell {name}")
-    return layout, cell
+        return lef.read_slice(path, name)
+    except lef.LefError as error:
+        raise TileError(str(error)) from None
 
 
 def labels_of(path, layout, cell, spec):
