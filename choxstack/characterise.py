@@ -135,24 +135,8 @@ class Cell:
     logic: dict = None  # output: evaluate(state), needed with several outputs
     arcs: dict = field(init=False, repr=False, compare=False)  # name: Arc
 
-    # A cell with one output may give it, its function and its side states bare.
     def __post_init__(self):
-        if isinstance(self.outputs, str):
-            output = self.outputs
-            object.__setattr__(self, "outputs", (output,))
-            object.__setattr__(self, "functions", {output: self.functions})
-            object.__setattr__(self, "side_states", {output: self.side_states})
         object.__setattr__(self, "arcs", self._arcs())
-
-    @property
-    def output(self):
-        if len(self.outputs) != 1:
-            raise CharacteriseError(f"{self.name} has {len(self.outputs)} outputs")
-        return self.outputs[0]
-
-    @property
-    def function(self):
-        return self.functions[self.output]
 
     # Inputs that do not reach the arc's output are held low, so that no other
     # output switches with it and the arc's energy charges one load.

@@ -134,7 +134,7 @@ def test_cells_come_from_configuration(cell):
         listed = tomllib.load(handle)["library"]["cells"]
     assert [item.name for item in characterise.select_cells(CONFIG, [])] == listed
     assert cell.ports == ("A", "B", "C", "D", "X", "VPWR", "VGND")
-    assert (cell.inputs, cell.output, cell.function) == (("A", "B", "C", "D"), "X", "(A & B & C & D)")
+    assert (cell.inputs, cell.outputs, cell.functions) == (("A", "B", "C", "D"), ("X",), {"X": "(A & B & C & D)"})
 
 
 def test_unlisted_cell_fails():
@@ -354,7 +354,7 @@ def test_only_whole_corners_are_written(cell, tmp_path):
 
 def small_views():
     corner = characterise.LibraryCorner(spice.Corner("tt", "tt", 3.3, 25.0), "chox_buf_tt.lib")
-    cell = characterise.Cell("chox_buf", ("A", "X", "VPWR", "VGND"), ("A",), "X", "A", {"A": {}}, 2.5)
+    cell = characterise.Cell("chox_buf", ("A", "X", "VPWR", "VGND"), ("A",), ("X",), {"X": "A"}, {"X": {"A": {}}}, 2.5)
     timing = {"A": {kind: [[0.2]] for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
     energy = {"A": {"rise_power": [[30.0]], "fall_power": [[20.0]]}}
     views = characterise.CellViews(cell, corner, timing, energy, {"A": (2.0, 2.1)}, {(0,): 1.0, (1,): 3.0}, 2)
