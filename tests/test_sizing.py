@@ -428,11 +428,11 @@ def test_worst_arc_with_missing_arc_fails():
 
 # BALANCE ROUNDS
 
-def history_figures(rounds, end=11.0):
+def history_figures(rounds, end=11.0, start=0):
     values = {}
     for number, (width, rise, fall) in enumerate(rounds):
-        values.update({f"b0_pmos_{number}": width, f"b0_rise_{number}": rise, f"b0_fall_{number}": fall,
-                       f"b0_end_ns_{number}": end})
+        values.update({f"b{start}_pmos_{number}": width, f"b{start}_rise_{number}": rise,
+                       f"b{start}_fall_{number}": fall, f"b{start}_end_ns_{number}": end})
     return spice.Figures(values, "deck")
 
 
@@ -605,6 +605,110 @@ def test_search_with_no_fast_width_fails_naming_the_delay():
         with pytest.raises(SizingError, match="no nand4_nmos width up to 1.30 um meets the delay limits; "
                                               "the nearest, 1.30 um, misses slow at 1.30"):
             sizing.Study.search(fake, FIGURES, pool)
+
+
+# RUNS
+
+STARTS = [Start(1.0, 0.87, 1.7, 0.72), Start(1.1, 0.91, 1.7, 0.79)]
+SIZING = Sizing(1.0, 0.86, 0.87, 1.7)
+
+
+@pytest.fixture()
+def case_study(tmp_path):
+    return sizing.Study("chox_and4a", CASES / "nand2.cdl", CASES / "nand2.spice", runs=tmp_path)
+
+
+def standin_spice(monkeypatch, figures):
+    calls = []
+
+    def run(run_dir, deck, wanted=()):
+        calls.append((run_dir, deck))
+        return figures
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def edited(figures, changes):
+    for name, value in changes.items():
+        if value is None:
+            del figures[name]
+        else:
+            figures[name] = value
+    return figures
+
+
+def balance_figures(**changes):
+    # Start 0 balances in its second round, start 1 in its first
+    first = history_figures([(0.72, 5e-10, 6e-10), (0.864, 5.5e-10, 5.52e-10)])
+    second = history_figures([(0.79, 4e-10, 4.02e-10)], start=1)
+    return edited(spice.Figures({**first, **second}, "deck"), changes)
+
+
+def test_balance_runs_its_deck_in_its_folder(case_study, monkeypatch, tmp_path):
+    calls = standin_spice(monkeypatch, balance_figures())
+    outcomes = case_study.balance(STARTS, "coarse")
+    [(run_dir, deck)] = calls
+    assert run_dir == tmp_path / "sizing_chox_and4a" / "balance_coarse"
+    lines = deck.splitlines()
+    assert lines[0] == "chox_and4a balance of input A at ss, 3 V, 125 C"
+    assert ".control" in lines and lines[-1] == ".end"
+    assert [outcome.rounds for outcome in outcomes] == [2, 1]
+    assert [outcome.sizing() for outcome in outcomes] == [SIZING, Sizing(1.1, 0.79, 0.91, 1.7)]
+    assert (outcomes[0].rise_ns, outcomes[0].fall_ns) == pytest.approx((0.55, 0.552))
+    assert outcomes[0].bound is None and outcomes[1].bound is None
+
+
+@pytest.mark.parametrize("changes, error, message", [
+    ({"b0_fall_1": None}, spice.SpiceError, "figure b0_fall_1 not printed"),
+    ({"b1_rise_0": None}, SizingError, "no balance round printed for start 1"),
+    ({"b0_end_ns_1": 3.0}, SizingError, "b0_end_ns_1 stopped at 3 ns"),
+    ({"b1_fall_0": -4e-10}, SizingError, "are not positive"),
+])
+def test_balance_with_a_bad_figure_fails(case_study, monkeypatch, changes, error, message):
+    standin_spice(monkeypatch, balance_figures(**changes))
+    with pytest.raises(error, match=message):
+        case_study.balance(STARTS, "coarse")
+
+
+def test_evaluate_runs_its_deck_in_its_folder(case_study, monkeypatch, tmp_path):
+    calls = standin_spice(monkeypatch, evaluation_figures(c0_fall_a=6e-10))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        [result] = case_study.evaluate(("3v3", "ss"), [SIZING], "1p00", pool).result()
+    [(run_dir, deck)] = calls
+    assert run_dir == tmp_path / "sizing_chox_and4a" / "1p00_3v3_ss"
+    lines = deck.splitlines()
+    assert lines[0] == "chox_and4a sizings at ss, 3 V, 125 C"
+    assert "alterparam nand4_pmos = 0.86" in lines and lines[-1] == ".end"
+    assert result.tpd_ns == pytest.approx(0.6)
+    assert result.rise_fall_ratio == pytest.approx(1.25)
+    assert result.cin_ff == pytest.approx(4.0)  # 12 fC over 3 V
+
+
+def test_evaluate_of_the_extraction_includes_it(case_study, monkeypatch, tmp_path):
+    calls = standin_spice(monkeypatch, evaluation_figures())
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        [result] = case_study.evaluate(("5v0", "tt"), [None], "extracted", pool).result()
+    [(run_dir, deck)] = calls
+    assert run_dir == tmp_path / "sizing_chox_and4a" / "extracted_5v0_tt"
+    lines = deck.splitlines()
+    assert lines[0] == "chox_and4a extracted at tt, 5 V, 25 C"
+    assert f'.include "{(CASES / "nand2.spice").resolve()}"' in lines
+    assert result.cin_ff == pytest.approx(2.4)  # 12 fC over 5 V
+
+
+@pytest.mark.parametrize("changes, error, message", [
+    ({"c0_charge_c": None}, spice.SpiceError, "figure c0_charge_c not printed"),
+    ({"c0_rise_b": -1e-10}, SizingError, "B rise delay -0.1 ns is not positive"),
+    ({"c0_end_ns": 6.0}, SizingError, "c0_end_ns stopped at 6 ns"),
+    ({"c0_charge_a": 1e-14}, SizingError, "draws no charge"),
+])
+def test_evaluate_with_a_bad_figure_fails(case_study, monkeypatch, changes, error, message):
+    standin_spice(monkeypatch, edited(evaluation_figures(), changes))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        future = case_study.evaluate(("3v3", "ss"), [SIZING], "1p00", pool)
+        with pytest.raises(error, match=message):
+            future.result()
 
 
 # REPORT
