@@ -133,10 +133,13 @@ class Cell:
     side_states: dict  # output: {input it depends on: {other such input: level}}
     area: float  # um2
     logic: dict = None  # output: evaluate(state), needed with several outputs
+    grouped: bool = True  # arcs to distinct outputs may share a transient
     arcs: dict = field(init=False, repr=False, compare=False)  # name: Arc
+    groups: tuple = field(init=False, repr=False, compare=False)  # arc names that share a transient
 
     def __post_init__(self):
         object.__setattr__(self, "arcs", self._arcs())
+        object.__setattr__(self, "groups", self._groups())
 
     # Inputs that do not reach the arc's output are held low, so that no other
     # output switches with it and the arc's energy charges one load.
@@ -162,6 +165,61 @@ class Cell:
     def pin_arcs(self, pin):
         return [arc for arc in self.arcs.values() if arc.pin == pin]
 
+    # The k-th unshared input of every output rises in one transient, which
+    # takes the tile from 16 transients a grid point to 7. Outputs whose inputs
+    # are apart (the tile's slices) share only the rails, a quiet shared input
+    # and the coupling between neighbours. A shared input's arcs stay alone,
+    # each taken in its own side state.
+    def _groups(self):
+        shared = {pin for pin in self.inputs if len(self.pin_arcs(pin)) > 1}
+        lanes = {}
+        for output in self.outputs:
+            own = [arc.name for arc in self.arcs.values() if arc.output == output and arc.pin not in shared]
+            for place, name in enumerate(own):
+                lanes.setdefault(place, []).append(name)
+        groups = [(arc.name,) for arc in self.arcs.values() if arc.pin in shared]
+        for names in lanes.values():
+            if self.grouped and len(names) > 1 and self._together(names) is not None:
+                groups.append(tuple(names))
+            else:
+                groups += [(name,) for name in names]
+        order = list(self.arcs)
+        return tuple(sorted(groups, key=lambda group: order.index(group[0])))
+
+    # The steady inputs of a group, and the outputs that must hold, or None
+    # where the arcs' side states clash or another output would switch
+    def _together(self, names):
+        arcs = [self.arcs[name] for name in names]
+        pins = {arc.pin for arc in arcs}
+        side = {}
+        for arc in arcs:
+            for pin, level in self.side_states[arc.output][arc.pin].items():
+                if pin in pins or side.setdefault(pin, level) != level:
+                    return None
+        side = {pin: side.get(pin, 0) for pin in self.inputs if pin not in pins}
+        switched = {arc.output for arc in arcs}
+        quiet = []
+        for output in self.outputs:
+            before = self.logic[output]({**side, **{pin: 0 for pin in pins}})
+            after = self.logic[output]({**side, **{pin: 1 for pin in pins}})
+            if output in switched and (before, after) != (0, 1):
+                return None
+            if output not in switched:
+                if before != after:
+                    return None
+                quiet.append((output, before))
+        return side, tuple(quiet)
+
+    def side_of(self, names):
+        if len(names) == 1:
+            return self.arcs[names[0]].side
+        return self._together(names)[0]
+
+    def quiet_of(self, names):
+        if len(names) == 1:
+            return self.arcs[names[0]].quiet
+        return self._together(names)[1]
+
 
 @dataclass
 class CellViews:
@@ -173,6 +231,7 @@ class CellViews:
     leakage: dict  # input levels: pW
     transients: int
     grid: Grid = None  # the cell's own grid when not given
+    capacitance_range: dict = None  # shared input: ((least rise, largest rise), (least fall, largest fall)), fF
 
 
 # CONFIGURATION
@@ -425,19 +484,9 @@ def settle_ns(load):
     return SETTLE_BASE_NS + SETTLE_PER_FF_NS * load
 
 
-@dataclass(frozen=True)
-class Step:
-    arc: str
-    row: int
-    column: int
-    transition: float  # ns, 20 % to 80 %
-    load: float  # fF
-    quiet: tuple = ()  # (other output, level it must hold)
-
-    @property
-    def key(self):
-        return f"{self.arc.lower()}_{self.row}_{self.column}"
-
+# The input rises at START_NS, falls once the output has settled, and the
+# transient ends when it has settled again.
+class Edges:
     @property
     def ramp(self):
         return self.transition / (SLEW_HIGH - SLEW_LOW)
@@ -454,17 +503,73 @@ class Step:
     def stop(self):
         return self.fall_start + self.ramp + self.settle
 
+
+@dataclass(frozen=True)
+class Step(Edges):
+    arc: str  # the first arc, whose key names the figures that the transient shares
+    row: int
+    column: int
+    transition: float
+    load: float
+    quiet: tuple = ()  # (other output, level it must hold)
+    partners: tuple = ()  # further arcs taken in the same transient
+
+    @property
+    def arcs(self):
+        return (self.arc,) + self.partners
+
+    def key_of(self, arc):
+        return f"{arc.lower()}_{self.row}_{self.column}"
+
+    @property
+    def key(self):
+        return self.key_of(self.arc)
+
     def describe(self, cell):
-        arc = cell.arcs[self.arc]
-        return f"{arc.pin} to {arc.output} at {self.transition:g} ns and {self.load:g} fF"
+        arcs = _names(f"{cell.arcs[name].pin} to {cell.arcs[name].output}" for name in self.arcs)
+        return f"{arcs} at {self.transition:g} ns and {self.load:g} fF"
 
 
 def arc_steps(cell, grid):
     return [
-        Step(arc.name, row, column, transition, load, arc.quiet)
-        for arc in cell.arcs.values()
+        Step(group[0], row, column, transition, load, cell.quiet_of(group), group[1:])
+        for group in cell.groups
         for (row, transition), (column, load) in grid.points()
     ]
+
+
+# A shared input's charge depends on how many of the stages it feeds switch, so
+# it is also taken with every other input low and with every other input high.
+@dataclass(frozen=True)
+class ChargeStep(Edges):
+    pin: str
+    level: int  # of every other input
+    transition: float = SPEC_TRANSITION_NS
+    load: float = SPEC_LOAD_FF
+
+    @property
+    def key(self):
+        return f"{self.pin.lower()}_others_{self.level}"
+
+    def describe(self, cell):
+        return (f"{self.pin} with every other input {'high' if self.level else 'low'} "
+                f"at {self.transition:g} ns and {self.load:g} fF")
+
+    def state(self, cell, level):
+        return tuple(level if pin == self.pin else self.level for pin in cell.inputs)
+
+    def outputs(self, cell):
+        before = dict(zip(cell.inputs, self.state(cell, 0)))
+        after = dict(zip(cell.inputs, self.state(cell, 1)))
+        return [(output, cell.logic[output](before), cell.logic[output](after)) for output in cell.outputs]
+
+
+def charge_steps(cell):
+    return [ChargeStep(pin, level) for pin in shared_inputs(cell) for level in (0, 1)]
+
+
+def steps_of(cell, grid):
+    return arc_steps(cell, grid) + charge_steps(cell)
 
 
 def shared_inputs(cell):
@@ -486,15 +591,20 @@ def leakage_states(cell):
 
 
 def arc_state(cell, arc, level):
-    return tuple(level if pin == arc.pin else arc.side[pin] for pin in cell.inputs)
+    return group_state(cell, (arc.name,), level)
 
 
-# The states of Liberty, then those before and after each arc's edges, whose
-# leakage comes off the arc's energy.
+def group_state(cell, names, level):
+    side = cell.side_of(names)
+    return tuple(side[pin] if pin in side else level for pin in cell.inputs)
+
+
+# The states of Liberty, then those before and after each transient's edges,
+# whose leakage comes off its energy.
 def measured_states(cell):
     states = leakage_states(cell)
-    for arc in cell.arcs.values():
-        states += [arc_state(cell, arc, 0), arc_state(cell, arc, 1)]
+    for group in cell.groups:
+        states += [group_state(cell, group, 0), group_state(cell, group, 1)]
     return list(dict.fromkeys(states))
 
 
@@ -542,10 +652,8 @@ def _load(output):
 def step_commands(cell, corner, step):
     vdd = corner.vdd
     key = step.key
-    arc = cell.arcs[step.arc]
-    source = f"v{arc.pin.lower()}"
-    pin = _node(cell, arc.pin)
-    out = _node(cell, arc.output)
+    arcs = [cell.arcs[name] for name in step.arcs]
+    side = cell.side_of(step.arcs)
     half = DELAY_SHARE * vdd
     low = SLEW_LOW * vdd
     high = SLEW_HIGH * vdd
@@ -553,26 +661,37 @@ def step_commands(cell, corner, step):
     fall = _seconds(step.fall_start)
     stop = _seconds(step.stop)
     lines = [f'echo "{STEP_MARK}{step.describe(cell)}"', "destroy all"]
-    for other in cell.inputs:
-        if other == arc.pin:
-            lines.append(f"alter @{source}[pwl] = {_edges(step, vdd)}")
+    for pin in cell.inputs:
+        if pin in side:
+            lines.append(f"alter @v{pin.lower()}[pwl] = {_steady(side[pin], vdd)}")
         else:
-            lines.append(f"alter @v{other.lower()}[pwl] = {_steady(arc.side[other], vdd)}")
+            lines.append(f"alter @v{pin.lower()}[pwl] = {_edges(step, vdd)}")
     lines += [f"alter {_load(output)} = {step.load * 1e-15:g}" for output in cell.outputs]
-    lines += [
-        spice.transient(step.stop, STEP_NS * 1e3, reset=False),
-        f"meas tran {key}_delay_rise trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} rise=1",
-        f"meas tran {key}_delay_fall trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} fall=1",
-        f"meas tran {key}_slew_rise trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1",
-        f"meas tran {key}_slew_fall trig v({out}) val={high:g} fall=1 targ v({out}) val={low:g} fall=1",
-        f"meas tran {key}_supply_rise integ i(vsupply) from={rise} to={fall}",
-        f"meas tran {key}_supply_fall integ i(vsupply) from={fall} to={stop}",
-        f"meas tran {key}_input_rise integ i({source}) from={rise} to={fall}",
-        f"meas tran {key}_input_fall integ i({source}) from={fall} to={stop}",
-        f"meas tran {key}_high find v({out}) at={fall}",
-        f"let {key}_end = time[length(time) - 1]",
-        f"let {key}_low = v({out})[length(time) - 1]",
-    ]
+    lines.append(spice.transient(step.stop, STEP_NS * 1e3, reset=False))
+    for arc in arcs:
+        own = step.key_of(arc.name)
+        source = f"v{arc.pin.lower()}"
+        pin = _node(cell, arc.pin)
+        out = _node(cell, arc.output)
+        lines += [
+            f"meas tran {own}_delay_rise trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} rise=1",
+            f"meas tran {own}_delay_fall trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} fall=1",
+            f"meas tran {own}_slew_rise trig v({out}) val={low:g} rise=1 targ v({out}) val={high:g} rise=1",
+            f"meas tran {own}_slew_fall trig v({out}) val={high:g} fall=1 targ v({out}) val={low:g} fall=1",
+        ]
+        if arc is arcs[0]:
+            lines += [
+                f"meas tran {key}_supply_rise integ i(vsupply) from={rise} to={fall}",
+                f"meas tran {key}_supply_fall integ i(vsupply) from={fall} to={stop}",
+            ]
+        lines += [
+            f"meas tran {own}_input_rise integ i({source}) from={rise} to={fall}",
+            f"meas tran {own}_input_fall integ i({source}) from={fall} to={stop}",
+            f"meas tran {own}_high find v({out}) at={fall}",
+        ]
+        if arc is arcs[0]:
+            lines.append(f"let {key}_end = time[length(time) - 1]")
+        lines.append(f"let {own}_low = v({out})[length(time) - 1]")
     for output, level in step.quiet:
         node = _node(cell, output)
         name = f"{key}_quiet_{output.lower()}"
@@ -585,12 +704,53 @@ def step_commands(cell, corner, step):
     return lines
 
 
+ARC_FIGURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "input_rise", "input_fall", "high", "low")
+
+
 def step_figures(step):
-    names = ["delay_rise", "delay_fall", "slew_rise", "slew_fall", "supply_rise", "supply_fall",
-             "input_rise", "input_fall", "high", "end", "low"]
+    names = [f"{step.key}_{name}" for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "supply_rise",
+                                               "supply_fall", "input_rise", "input_fall", "high", "end", "low")]
+    for arc in step.partners:
+        names += [f"{step.key_of(arc)}_{name}" for name in ARC_FIGURES]
     for output, _ in step.quiet:
-        names += [f"quiet_{output.lower()}{moment}" for moment in ("", "_fall", "_end")]
-    return [f"{step.key}_{name}" for name in names]
+        names += [f"{step.key}_quiet_{output.lower()}{moment}" for moment in ("", "_fall", "_end")]
+    return names
+
+
+def charge_commands(cell, corner, step):
+    vdd = corner.vdd
+    key = step.key
+    source = f"v{step.pin.lower()}"
+    fall = _seconds(step.fall_start)
+    stop = _seconds(step.stop)
+    lines = [f'echo "{STEP_MARK}{step.describe(cell)}"', "destroy all"]
+    for pin in cell.inputs:
+        if pin == step.pin:
+            lines.append(f"alter @{source}[pwl] = {_edges(step, vdd)}")
+        else:
+            lines.append(f"alter @v{pin.lower()}[pwl] = {_steady(step.level, vdd)}")
+    lines += [f"alter {_load(output)} = {step.load * 1e-15:g}" for output in cell.outputs]
+    lines += [
+        spice.transient(step.stop, STEP_NS * 1e3, reset=False),
+        f"meas tran {key}_input_rise integ i({source}) from={_seconds(START_NS)} to={fall}",
+        f"meas tran {key}_input_fall integ i({source}) from={fall} to={stop}",
+        f"let {key}_end = time[length(time) - 1]",
+    ]
+    for output in cell.outputs:
+        node = _node(cell, output)
+        lines += [
+            f"meas tran {key}_{output.lower()}_high find v({node}) at={fall}",
+            f"let {key}_{output.lower()}_low = v({node})[length(time) - 1]",
+        ]
+    lines.append(spice.echo_figures({name: name for name in charge_figures(cell, step)}))
+    return lines
+
+
+def charge_figures(cell, step):
+    names = [f"{step.key}_{name}" for name in ("input_rise", "input_fall", "end")]
+    for output in cell.outputs:
+        names += [f"{step.key}_{output.lower()}_{moment}" for moment in ("high", "low")]
+    return names
 
 
 def leakage_commands(cell, corner, levels):
@@ -619,6 +779,8 @@ def cell_deck(cell, corner, netlist, grid, options, pdk_root=None):
     ]
     for step in arc_steps(cell, grid):
         lines += step_commands(cell, corner, step)
+    for step in charge_steps(cell):
+        lines += charge_commands(cell, corner, step)
     for levels in measured_states(cell):
         lines += leakage_commands(cell, corner, levels)
     lines += ["quit", ".endc", ".end"]
@@ -636,30 +798,55 @@ def _loose_figures(log):
     return values
 
 
-def step_problem(figures, step, vdd):
-    names = step_figures(step)
+def run_problem(figures, names, step):
     missing = [name for name in names if name not in figures]
     if missing:
         return f"{', '.join(missing)} not measured"
-    value = {name[len(step.key) + 1:]: figures[name] for name in names}
-    if abs(value["end"] * 1e9 - step.stop) > END_SHARE * step.stop:
-        return f"the transient stopped at {value['end'] * 1e9:.6g} ns, not {step.stop:.6g} ns"
-    if value["high"] < (1 - SETTLED_SHARE) * vdd:
-        return f"the output reached {value['high']:.4g} V, not the upper rail, before the input fell"
-    if value["low"] > SETTLED_SHARE * vdd:
-        return f"the output fell to {value['low']:.4g} V, not the lower rail, by the end"
-    for edge in ("rise", "fall"):
-        if value[f"slew_{edge}"] <= 0:
-            return f"{edge} transition of {value[f'slew_{edge}']:.4g} s is not positive"
+    end = figures[f"{step.key}_end"]
+    if abs(end * 1e9 - step.stop) > END_SHARE * step.stop:
+        return f"the transient stopped at {end * 1e9:.6g} ns, not {step.stop:.6g} ns"
+    return None
+
+
+def step_problem(figures, step, vdd):
+    problem = run_problem(figures, step_figures(step), step)
+    if problem is not None:
+        return problem
+    for arc in step.arcs:
+        value = {name: figures[f"{step.key_of(arc)}_{name}"] for name in ARC_FIGURES}
+        output = f"the output of {arc}" if step.partners else "the output"
+        if value["high"] < (1 - SETTLED_SHARE) * vdd:
+            return f"{output} reached {value['high']:.4g} V, not the upper rail, before the input fell"
+        if value["low"] > SETTLED_SHARE * vdd:
+            return f"{output} fell to {value['low']:.4g} V, not the lower rail, by the end"
+        for edge in ("rise", "fall"):
+            if value[f"slew_{edge}"] <= 0:
+                return f"{edge} transition of {value[f'slew_{edge}']:.4g} s of {output} is not positive"
     for output, level in step.quiet:
-        name = f"quiet_{output.lower()}"
+        name = f"{step.key}_quiet_{output.lower()}"
         rail = level * vdd
-        if abs(value[name] - rail) > GLITCH_SHARE * vdd:
-            return f"{output} {'fell' if level else 'rose'} to {value[name]:.4g} V, beyond the glitch it may show"
+        if abs(figures[name] - rail) > GLITCH_SHARE * vdd:
+            return f"{output} {'fell' if level else 'rose'} to {figures[name]:.4g} V, beyond the glitch it may show"
         for moment, when in (("_fall", "when the input fell"), ("_end", "at the end")):
-            if abs(value[name + moment] - rail) > SETTLED_SHARE * vdd:
-                return (f"{output} stood at {value[name + moment]:.4g} V {when}, "
+            if abs(figures[name + moment] - rail) > SETTLED_SHARE * vdd:
+                return (f"{output} stood at {figures[name + moment]:.4g} V {when}, "
                         f"off the {'upper' if level else 'lower'} rail it should hold")
+    return None
+
+
+def charge_problem(cell, figures, step, vdd):
+    problem = run_problem(figures, charge_figures(cell, step), step)
+    if problem is not None:
+        return problem
+    for output, before, after in step.outputs(cell):
+        for moment, level, when in (("high", after, "when the input fell"), ("low", before, "at the end")):
+            value = figures[f"{step.key}_{output.lower()}_{moment}"]
+            if abs(value - level * vdd) > SETTLED_SHARE * vdd:
+                return f"{output} stood at {value:.4g} V {when}, off the {'upper' if level else 'lower'} rail"
+    rise = -figures[f"{step.key}_input_rise"]
+    fall = figures[f"{step.key}_input_fall"]
+    if rise <= 0 or fall <= 0:
+        return f"input charge gives {rise / vdd * 1e15:.4g} and {fall / vdd * 1e15:.4g} fF, not positive"
     return None
 
 
@@ -680,7 +867,9 @@ def locate_failure(cell, corner, grid, log, error):
     figures = _loose_figures(log)
     started = {line.strip()[len(STEP_MARK):] for line in log.splitlines() if line.strip().startswith(STEP_MARK)}
     name = corner.corner.name
-    steps = [(step.describe(cell), step_problem(figures, step, corner.corner.vdd)) for step in arc_steps(cell, grid)]
+    vdd = corner.corner.vdd
+    steps = [(step.describe(cell), step_problem(figures, step, vdd)) for step in arc_steps(cell, grid)]
+    steps += [(step.describe(cell), charge_problem(cell, figures, step, vdd)) for step in charge_steps(cell)]
     steps += [(leakage_step(cell, levels), leakage_problem(figures, levels)) for levels in measured_states(cell)]
     if started:
         for step, problem in steps:
@@ -707,6 +896,10 @@ def cell_views(cell, corner, grid, figures, transients):
         problem = step_problem(figures, step, vdd)
         if problem is not None:
             raise failure(cell.name, name, step.describe(cell), problem)
+    for step in charge_steps(cell):
+        problem = charge_problem(cell, figures, step, vdd)
+        if problem is not None:
+            raise failure(cell.name, name, step.describe(cell), problem)
 
     measured = {}
     for levels in measured_states(cell):
@@ -723,49 +916,68 @@ def cell_views(cell, corner, grid, figures, transients):
     energy = {arc: {"rise_power": table(), "fall_power": table()} for arc in cell.arcs}
     charges = {}
     for step in steps:
-        arc = cell.arcs[step.arc]
-        value = {figure[len(step.key) + 1:]: figures[figure] for figure in step_figures(step)}
-        for kind, figure in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
-                             ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
-            timing[arc.name][kind][step.row][step.column] = value[figure] * 1e9
+        for arc in step.arcs:
+            value = {figure: figures[f"{step.key_of(arc)}_{figure}"] for figure in ARC_FIGURES}
+            for kind, figure in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
+                                 ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
+                timing[arc][kind][step.row][step.column] = value[figure] * 1e9
 
-        # The supply charges the load only while the output rises.
-        high = measured[arc_state(cell, arc, 1)]
-        low = measured[arc_state(cell, arc, 0)]
+        # The supply charges the loads only while the outputs rise. Arcs that
+        # share a transient share its energy evenly.
+        count = len(step.arcs)
+        high = measured[group_state(cell, step.arcs, 1)]
+        low = measured[group_state(cell, step.arcs, 0)]
         rise_window = (step.fall_start - START_NS) * 1e-9
         fall_window = (step.stop - step.fall_start) * 1e-9
         load = step.load * 1e-15
         energies = {
-            "rise_power": -vdd * value["supply_rise"] - high * rise_window - load * vdd ** 2,
-            "fall_power": -vdd * value["supply_fall"] - low * fall_window,
+            "rise_power": (-vdd * figures[f"{step.key}_supply_rise"] - high * rise_window) / count - load * vdd ** 2,
+            "fall_power": (-vdd * figures[f"{step.key}_supply_fall"] - low * fall_window) / count,
         }
         # An input that feeds several outputs couples to VPWR in each of their
         # stages, and that charge flows back into the supply while the input
         # rises, so its rise_power can be negative. Such arcs are held to a
         # positive sum over both edges instead.
-        if len(cell.pin_arcs(arc.pin)) > 1:
+        if len(cell.pin_arcs(cell.arcs[step.arc].pin)) > 1:
             checks = {"rise_power plus fall_power": sum(energies.values())}
         else:
             checks = energies
         for kind, joules in checks.items():
             if joules <= 0:
                 raise failure(cell.name, name, step.describe(cell), f"{kind} of {joules * 1e15:.4g} fJ is not positive")
-        for kind, joules in energies.items():
-            energy[arc.name][kind][step.row][step.column] = joules * 1e15
+        for arc in step.arcs:
+            for kind, joules in energies.items():
+                energy[arc][kind][step.row][step.column] = joules * 1e15
 
         if (step.transition, step.load) == (SPEC_TRANSITION_NS, SPEC_LOAD_FF):
-            rise = -value["input_rise"] / vdd * 1e15
-            fall = value["input_fall"] / vdd * 1e15
-            if rise <= 0 or fall <= 0:
-                raise failure(cell.name, name, step.describe(cell),
-                              f"input charge gives {rise:.4g} and {fall:.4g} fF, not positive")
-            charges.setdefault(arc.pin, []).append((rise, fall))
+            for arc in step.arcs:
+                rise = -figures[f"{step.key_of(arc)}_input_rise"] / vdd * 1e15
+                fall = figures[f"{step.key_of(arc)}_input_fall"] / vdd * 1e15
+                if rise <= 0 or fall <= 0:
+                    raise failure(cell.name, name, step.describe(cell),
+                                  f"input charge of {cell.arcs[arc].pin} gives {rise:.4g} and {fall:.4g} fF, "
+                                  "not positive")
+                charges.setdefault(cell.arcs[arc].pin, []).append((rise, fall))
+    for step in charge_steps(cell):
+        charges[step.pin].append((-figures[f"{step.key}_input_rise"] / vdd * 1e15,
+                                  figures[f"{step.key}_input_fall"] / vdd * 1e15))
 
-    # An input with several arcs takes the largest charge of each edge.
-    capacitance = {pin: (max(rise for rise, _ in pairs), max(fall for _, fall in pairs))
-                   for pin, pairs in charges.items()}
+    # An input with several arcs takes the largest charge of each edge over
+    # its states, and gives the range from the least.
+    capacitance = {pin: largest_charge(pairs) for pin, pairs in charges.items()}
+    ranges = {pin: charge_range(pairs) for pin, pairs in charges.items() if len(pairs) > 1}
     leakage = {levels: measured[levels] * 1e12 for levels in leakage_states(cell)}
-    return CellViews(cell, corner, timing, energy, capacitance, leakage, transients, grid)
+    return CellViews(cell, corner, timing, energy, capacitance, leakage, transients, grid, ranges or None)
+
+
+def largest_charge(pairs):
+    return max(rise for rise, _ in pairs), max(fall for _, fall in pairs)
+
+
+def charge_range(pairs):
+    rises = [rise for rise, _ in pairs]
+    falls = [fall for _, fall in pairs]
+    return (min(rises), max(rises)), (min(falls), max(falls))
 
 
 # RUN
@@ -788,7 +1000,7 @@ def characterise_cell(cell, corner, options, grid=None, runs=None, prefix="chara
         log = run_dir / "deck.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
         raise locate_failure(cell, corner, grid, text, error) from None
-    return cell_views(cell, corner, grid, figures, len(arc_steps(cell, grid)))
+    return cell_views(cell, corner, grid, figures, len(steps_of(cell, grid)))
 
 
 def default_workers(jobs):
@@ -877,8 +1089,11 @@ def _cell_text(views, grid, delay_template, energy_template):
             f"      capacitance : {_number(pin_capacitance(rise, fall))};",
             f"      rise_capacitance : {_number(rise)};",
             f"      fall_capacitance : {_number(fall)};",
-            "    }",
         ]
+        if views.capacitance_range and pin in views.capacitance_range:
+            for edge, (least, largest) in zip(("rise", "fall"), views.capacitance_range[pin]):
+                lines.append(f"      {edge}_capacitance_range ({_number(least)}, {_number(largest)});")
+        lines += ["    }"]
     for output in cell.outputs:
         arcs = [arc for arc in cell.arcs.values() if arc.output == output]
         lines += [
@@ -929,8 +1144,21 @@ def _cell_notes(cell):
     if len(cell.outputs) > 1:
         notes.append(
             f"{cell.name} has {len(cell.outputs)} outputs. Each of its arcs is taken with the other inputs "
-            "of the arc's output at the levels that let it through and every other input low, so that "
-            "one output switches and internal_power charges one load.")
+            "of the arc's output at the levels that let it through.")
+        sets = {}
+        for group in cell.groups:
+            if len(group) > 1:
+                outputs = tuple(cell.arcs[name].output for name in group)
+                sets.setdefault(outputs, []).append(_names(cell.arcs[name].pin for name in group))
+        for outputs, pins in sets.items():
+            listed = pins[0] if len(pins) == 1 else f"{', from '.join(pins[:-1])} and from {pins[-1]}"
+            notes.append(
+                f"The arcs from {listed} are taken in one transient for each set, with every input that the "
+                f"set does not need low. {_names(outputs)} all switch, each into its own load. Each arc has its "
+                f"own delay, transition and pin charge, and internal_power gives it 1/{len(outputs)} of the "
+                "transient's energy, less the C V^2 of one load where the outputs rise.")
+        notes.append("Every other arc is taken alone with every other input low, so that one output switches "
+                     "and internal_power charges one load.")
         for pin in shared_inputs(cell):
             arcs = cell.pin_arcs(pin)
             high = [other for other, level in arcs[0].side.items() if level]
@@ -938,7 +1166,10 @@ def _cell_notes(cell):
                 f"{pin} has one arc to each of {_names(arc.output for arc in arcs)}, and {pin} to "
                 f"{arcs[0].output} is taken with only {_names(high)} high. Its rise_power can be negative, "
                 f"because its coupling to {SUPPLY} in every stage it feeds returns charge to the supply while "
-                f"it rises. The capacitance of {pin} is the larger charge over its arcs.")
+                f"it rises. Its pin charge is also taken with every other input low, when no output switches, "
+                f"and with every other input high, when every output switches. The capacitance of {pin} is "
+                f"its largest charge over these states and its arcs' states, and rise_capacitance_range and "
+                f"fall_capacitance_range run from the least to the largest.")
     if len(cell.inputs) > FULL_LEAKAGE_INPUTS:
         shared = shared_inputs(cell)
         kinds = ["every input low", "every input high", "each output's own inputs high with the rest low"]

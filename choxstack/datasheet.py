@@ -113,12 +113,27 @@ def _capacitance_rows(cell, revision, path, library):
     for pin in group.get_groups("pin"):
         if str(pin["direction"]) != "input":
             continue
-        rows.append((str(pin.args[0]).strip('"'), f"{float(pin['rise_capacitance']):.2f}",
-                     f"{float(pin['fall_capacitance']):.2f}"))
+        name = str(pin.args[0]).strip('"')
+        ranges = [_capacitance_range(pin, edge, path, name) for edge in ("rise", "fall")]
+        rows.append((name, f"{float(pin['rise_capacitance']):.2f}", f"{float(pin['fall_capacitance']):.2f}", *ranges))
     if not rows:
         raise DatasheetError(f"{path}: {cell} has no input pin")
-    table = markdown(("pin", "rise (fF)", "fall (fF)"), sorted(rows))
+    header = ("pin", "rise (fF)", "fall (fF)", "rise range (fF)", "fall range (fF)")
+    if not any(row[3] or row[4] for row in rows):
+        header, rows = header[:3], [row[:3] for row in rows]
+    table = markdown(header, sorted(rows))
     return f"{table}\n\n{origin([path], revision)}"
+
+
+def _capacitance_range(pin, edge, path, name):
+    values = pin.get(f"{edge}_capacitance_range")
+    if values is None:
+        return ""
+    try:
+        least, largest = (float(value) for value in values)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{path}: {edge}_capacitance_range of {name} is not two numbers") from None
+    return f"{least:.2f} to {largest:.2f}"
 
 
 def delay_table(cell, revision, config=None):

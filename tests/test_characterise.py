@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import tomllib
@@ -198,20 +199,38 @@ def test_verilog_without_assign_fails(tmp_path):
 
 # FIGURES BY HAND
 
+# Each arc draws 60 fC from the supply on its rise and 50 fC on its fall, and
+# a shared input's pin charge is 3.0 and 2.9 fF with every other input low and
+# 8.0 and 8.1 fF with every other input high.
 def figures_by_hand(cell, grid, corner=CORNERS[0], **changes):
     vdd = corner.corner.vdd
     figures = {}
     for step in characterise.arc_steps(cell, grid):
         key = step.key
+        count = len(step.arcs)
         figures.update({
-            f"{key}_delay_rise": 3e-10, f"{key}_delay_fall": 5e-10,
-            f"{key}_slew_rise": 1.5e-10, f"{key}_slew_fall": 1.6e-10,
-            f"{key}_supply_rise": -60e-15, f"{key}_supply_fall": -50e-15,
-            f"{key}_input_rise": -4.4e-15 * vdd, f"{key}_input_fall": 4.3e-15 * vdd,
-            f"{key}_high": vdd, f"{key}_end": step.stop * 1e-9, f"{key}_low": 0.0,
+            f"{key}_supply_rise": -60e-15 * count, f"{key}_supply_fall": -50e-15 * count,
+            f"{key}_end": step.stop * 1e-9,
         })
+        for arc in step.arcs:
+            own = step.key_of(arc)
+            figures.update({
+                f"{own}_delay_rise": 3e-10, f"{own}_delay_fall": 5e-10,
+                f"{own}_slew_rise": 1.5e-10, f"{own}_slew_fall": 1.6e-10,
+                f"{own}_input_rise": -4.4e-15 * vdd, f"{own}_input_fall": 4.3e-15 * vdd,
+                f"{own}_high": vdd, f"{own}_low": 0.0,
+            })
         for output, level in step.quiet:
             figures.update({f"{key}_quiet_{output.lower()}{moment}": level * vdd for moment in ("", "_fall", "_end")})
+    for step in characterise.charge_steps(cell):
+        rise, fall = (8.0, 8.1) if step.level else (3.0, 2.9)
+        figures.update({
+            f"{step.key}_input_rise": -rise * 1e-15 * vdd, f"{step.key}_input_fall": fall * 1e-15 * vdd,
+            f"{step.key}_end": step.stop * 1e-9,
+        })
+        for output, before, after in step.outputs(cell):
+            figures.update({f"{step.key}_{output.lower()}_high": after * vdd,
+                            f"{step.key}_{output.lower()}_low": before * vdd})
     for levels in characterise.measured_states(cell):
         figures[characterise.state_key(levels)] = 1e-9
     figures.update(changes)
@@ -719,7 +738,8 @@ def test_tile_takes_its_own_grid(tile, cell):
     assert (len(grid.transitions), len(grid.loads)) == (3, 3)
     assert (grid.transitions[0], grid.transitions[-1]) == (characterise.GRID.transitions[0], characterise.GRID.transitions[-1])
     assert (grid.loads[0], grid.loads[-1]) == (characterise.GRID.loads[0], characterise.GRID.loads[-1])
-    assert len(characterise.arc_steps(tile, grid)) == 16 * 9
+    assert len(characterise.arc_steps(tile, grid)) == 7 * 9
+    assert len(characterise.steps_of(tile, grid)) == 7 * 9 + 2
     assert characterise.cell_grid(cell) == characterise.GRID
     assert len(characterise.arc_steps(cell, characterise.cell_grid(cell))) == 4 * 25
 
@@ -800,7 +820,7 @@ def test_input_named_by_no_function_fails(tmp_path):
 
 def views_by_hand(cell, grid=SPEC_POINT, **changes):
     return characterise.cell_views(cell, CORNERS[0], grid, figures_by_hand(cell, grid, **changes),
-                                   len(characterise.arc_steps(cell, grid)))
+                                   len(characterise.steps_of(cell, grid)))
 
 
 LEAK_FJ = 3.3 * 1e-9 * WINDOW_NS * 1e-9 * 1e15  # 1 nA at 3.3 V over one edge's window
@@ -808,11 +828,16 @@ LOAD_FJ = 10 * 3.3 ** 2
 
 
 def test_tile_energy_by_hand(tile):
-    views = views_by_hand(tile, en_x0_0_0_supply_rise=-20e-15)
+    views = views_by_hand(tile, en_x0_0_0_supply_rise=-20e-15, b0_x0_0_0_supply_fall=-100e-15)
     assert views.energy["EN_X0"]["rise_power"] == [[pytest.approx(3.3 * 20 - LEAK_FJ - LOAD_FJ)]]
     assert views.energy["EN_X0"]["fall_power"] == [[pytest.approx(3.3 * 50 - LEAK_FJ)]]
-    assert views.energy["A3_X3"]["rise_power"] == [[pytest.approx(3.3 * 60 - LEAK_FJ - LOAD_FJ)]]
-    assert views.transients == 16
+
+    # Four slices rise in one transient, charge four loads and share its energy.
+    assert views.energy["A3_X3"]["rise_power"] == [[pytest.approx(3.3 * 60 - LEAK_FJ / 4 - LOAD_FJ)]]
+    assert views.energy["A0_X0"] == views.energy["A3_X3"]
+    for number in range(4):
+        assert views.energy[f"B{number}_X{number}"]["fall_power"] == [[pytest.approx((3.3 * 100 - LEAK_FJ) / 4)]]
+    assert views.transients == 9
 
 
 # Rise power of -42.9 fJ, so the fall must bring more than 42.9 fJ
@@ -829,18 +854,91 @@ def test_enable_energy_needs_a_positive_sum(tile, margin, passes):
             views_by_hand(tile, **changes)
 
 
-def test_negative_rise_energy_of_an_unshared_input_fails(tile):
-    with pytest.raises(characterise.CharacteriseError,
-                       match="chox_and4a_tile4 at tt, A0 to X0 at 0.3 ns and 10 fF: rise_power of .* is not positive"):
-        views_by_hand(tile, a0_x0_0_0_supply_rise=-20e-15)
+# Four loads of 10 fF take 435.6 fJ, so a rise that draws 132 fC at 3.3 V just fails.
+@pytest.mark.parametrize("charge, passes", [(132.1e-15, True), (131.9e-15, False)])
+def test_negative_rise_energy_of_an_unshared_input_fails(tile, charge, passes):
+    charge += LEAK_FJ * 1e-15 / 3.3
+    if passes:
+        assert views_by_hand(tile, a0_x0_0_0_supply_rise=-charge).energy["A2_X2"]["rise_power"][0][0] > 0
+    else:
+        with pytest.raises(characterise.CharacteriseError,
+                           match="chox_and4a_tile4 at tt, A0 to X0, A1 to X1, A2 to X2 and A3 to X3 at 0.3 ns and "
+                                 "10 fF: rise_power of .* is not positive"):
+            views_by_hand(tile, a0_x0_0_0_supply_rise=-charge)
+
+
+def enable_charges(**farads):
+    names = {"open": "en_others_1", "closed": "en_others_0", "first": "en_x0_0_0", "last": "en_x3_0_0"}
+    changes = {}
+    for state, (rise, fall) in farads.items():
+        changes[f"{names[state]}_input_rise"] = -rise * 1e-15 * 3.3
+        changes[f"{names[state]}_input_fall"] = fall * 1e-15 * 3.3
+    return changes
 
 
 @pytest.mark.parametrize("first, last", [(6.0, 6.5), (6.5, 6.0)])
 def test_enable_capacitance_is_the_largest_over_its_arcs(tile, first, last):
-    views = views_by_hand(tile, en_x0_0_0_input_rise=-first * 1e-15 * 3.3, en_x3_0_0_input_rise=-last * 1e-15 * 3.3,
-                          en_x0_0_0_input_fall=last * 1e-15 * 3.3, en_x3_0_0_input_fall=first * 1e-15 * 3.3)
+    views = views_by_hand(tile, **enable_charges(first=(first, last), last=(last, first), open=(5.0, 5.0)))
     assert views.capacitance["EN"] == (pytest.approx(6.5), pytest.approx(6.5))
+    assert views.capacitance_range["EN"] == ((pytest.approx(3.0), pytest.approx(6.5)),
+                                              (pytest.approx(2.9), pytest.approx(6.5)))
     assert views.capacitance["A0"] == (pytest.approx(4.4), pytest.approx(4.3))
+    assert list(views.capacitance_range) == ["EN"]
+
+
+# Every slice open against one slice open, and every input low against one
+# slice open, each in both orders
+@pytest.mark.parametrize("charges, largest, least", [
+    ({"open": (20.1, 20.2), "first": (15.8, 15.7)}, (20.1, 20.2), (3.0, 2.9)),
+    ({"open": (15.7, 15.8), "first": (20.2, 20.1)}, (20.2, 20.1), (3.0, 2.9)),
+    ({"closed": (14.0, 14.3), "first": (4.4, 4.5), "open": (20.1, 20.2)}, (20.1, 20.2), (4.4, 4.3)),
+    ({"closed": (4.0, 4.2), "first": (14.0, 14.3), "open": (20.1, 20.2)}, (20.1, 20.2), (4.0, 4.2)),
+])
+def test_enable_capacitance_picks_the_largest_and_least_state(tile, charges, largest, least):
+    views = views_by_hand(tile, **enable_charges(**charges))
+    assert views.capacitance["EN"] == pytest.approx(largest)
+    rise, fall = views.capacitance_range["EN"]
+    assert (rise[0], fall[0]) == pytest.approx(least)
+    assert (rise[1], fall[1]) == pytest.approx(largest)
+
+
+def test_enable_charge_steps_by_hand(tile):
+    steps = characterise.charge_steps(tile)
+    assert [(step.pin, step.level, step.transition, step.load) for step in steps] == [
+        ("EN", 0, 0.3, 10.0), ("EN", 1, 0.3, 10.0)]
+    assert [step.describe(tile) for step in steps] == [
+        "EN with every other input low at 0.3 ns and 10 fF", "EN with every other input high at 0.3 ns and 10 fF"]
+    assert steps[0].outputs(tile) == [(f"X{number}", 0, 0) for number in range(4)]
+    assert steps[1].outputs(tile) == [(f"X{number}", 0, 1) for number in range(4)]
+
+    commands = characterise.charge_commands(tile, CORNERS[0].corner, steps[1])
+    steady = {line.split("[pwl]")[0][len("alter @v"):] for line in commands if line.endswith("[ 0 3.3 1 3.3 ]")}
+    assert steady == {pin.lower() for pin in TILE_INPUTS if pin != "EN"}
+    assert any(line.startswith("alter @ven[pwl] = [ 0 0 1e-09 0 1.5e-09 3.3 ") for line in commands)
+    assert "meas tran en_others_1_input_rise integ i(ven) from=1e-09 to=3.5e-09" in commands
+    assert "meas tran en_others_1_x2_high find v(out_x2) at=3.5e-09" in commands
+    assert characterise.charge_steps(characterise.read_cell(CONFIG, "chox_and4a")) == []
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"en_others_1_x1_high": 0.98 * 3.3}, "EN with every other input high at 0.3 ns and 10 fF: X1 stood at 3.234 V "
+                                          "when the input fell, off the upper rail"),
+    ({"en_others_0_x3_low": 0.02 * 3.3}, "EN with every other input low at 0.3 ns and 10 fF: X3 stood at 0.066 V "
+                                         "at the end, off the lower rail"),
+    ({"en_others_1_input_fall": -1e-18}, "EN with every other input high at 0.3 ns and 10 fF: input charge"),
+    ({"en_others_0_end": 2e-9}, "EN with every other input low at 0.3 ns and 10 fF: the transient stopped at 2 ns"),
+])
+def test_enable_charge_step_out_of_bounds_names_the_state(tile, changes, message):
+    with pytest.raises(characterise.CharacteriseError, match=f"chox_and4a_tile4 at tt, {re.escape(message)}"):
+        views_by_hand(tile, **changes)
+
+
+def test_missing_enable_charge_is_an_error_not_zero(tile):
+    figures = dict(figures_by_hand(tile, SPEC_POINT))
+    del figures["en_others_1_input_rise"]
+    with pytest.raises(characterise.CharacteriseError,
+                       match="EN with every other input high at 0.3 ns and 10 fF: en_others_1_input_rise not measured"):
+        characterise.cell_views(tile, CORNERS[0], SPEC_POINT, spice.Figures(figures, "hand figures"), 9)
 
 
 def test_settling_grows_with_the_load():
@@ -924,7 +1022,8 @@ def test_garbled_tile_figure_names_the_arc(tile):
     with pytest.raises(spice.SpiceError) as raised:
         spice.read_figures(log, "deck")
     error = characterise.locate_failure(tile, CORNERS[0], SPEC_POINT, log, raised.value)
-    assert str(error).startswith("chox_and4a_tile4 at tt, C3 to X3 at 0.3 ns and 10 fF: c3_x3_0_0_slew_fall not measured")
+    assert str(error).startswith("chox_and4a_tile4 at tt, C0 to X0, C1 to X1, C2 to X2 and C3 to X3 at 0.3 ns and "
+                                 "10 fF: c3_x3_0_0_slew_fall not measured")
 
 
 # TILE: LIBERTY BY HAND
@@ -962,6 +1061,19 @@ def test_tile_liberty_by_hand(cell, tile):
             "grid of delay_2x1 and energy_2x1.") in header
     assert "EN to X0 is taken with only A0, B0 and C0 high" in header
     assert "one output switches and internal_power charges one load" in header
+    assert ("The arcs from A0, A1, A2 and A3, from B0, B1, B2 and B3 and from C0, C1, C2 and C3 are taken in one "
+            "transient for each set") in header
+    assert "internal_power gives it 1/4 of the transient's energy" in header
+    assert ("Its pin charge is also taken with every other input low, when no output switches, and with every other "
+            "input high, when every output switches. The capacitance of EN is its largest charge over these states "
+            "and its arcs' states") in header
+
+    # EN's figures by hand: 8.0 and 8.1 fF every slice open, 3.0 and 2.9 fF every input low
+    enable = group.find("pin", "EN").attributes
+    assert (enable["capacitance"], enable["rise_capacitance"], enable["fall_capacitance"]) == ("8.1", "8", "8.1")
+    assert enable["rise_capacitance_range"] == [["3", "8"]]
+    assert enable["fall_capacitance_range"] == [["2.9", "8.1"]]
+    assert "rise_capacitance_range" not in group.find("pin", "A0").attributes
     assert ("Of the 8192 input states of chox_and4a_tile4, leakage_power lists 7 and cell_leakage_power is their "
             "mean. They are every input low, every input high, each output's own inputs high with the rest low, "
             "and EN low with every other input high.") in header
@@ -1103,13 +1215,29 @@ def test_enable_energy_is_one_slice_switching(tile_run):
 def test_enable_capacitance_is_four_d_pins_and_the_bus(tile_run):
     tile_views, slice_views, idle = tile_run
     bus = wiring(TILE_NETLIST, "EN") - 4 * wiring(NETLIST, "D")
-    rise, fall = tile_views.capacitance["EN"]
     slice_rise, slice_fall = slice_views.capacitance["D"]
-    assert rise == pytest.approx(slice_rise + 3 * idle["rise_capacitance"] + bus, rel=0.01)
-    assert fall == pytest.approx(slice_fall + 3 * idle["fall_capacitance"] + bus, rel=0.01)
 
-    # A D pin whose stack is off carries a third less, so four open slices would overstate EN.
-    assert rise < 0.9 * (4 * slice_rise + bus)
+    # Every slice open: four D pins with A, B and C high
+    rise, fall = tile_views.capacitance["EN"]
+    assert rise == pytest.approx(4 * slice_rise + bus, rel=0.01)
+    assert fall == pytest.approx(4 * slice_fall + bus, rel=0.01)
+
+    # Every input low: four D pins whose stacks are off
+    (least_rise, largest_rise), (least_fall, largest_fall) = tile_views.capacitance_range["EN"]
+    assert (largest_rise, largest_fall) == (rise, fall)
+    assert least_rise == pytest.approx(4 * idle["rise_capacitance"] + bus, rel=0.01)
+    assert least_fall == pytest.approx(4 * idle["fall_capacitance"] + bus, rel=0.01)
+
+    # A D pin whose stack is off carries a third less, so the range is wide.
+    assert least_rise < 0.8 * rise
+
+
+def test_data_energy_is_one_slice_switching(tile_run):
+    tile_views, slice_views, _ = tile_run
+    for number, pin in enumerate("ABC"):
+        arc = f"{pin}{number}_X{number}"
+        for kind, rows in slice_views.energy[pin].items():
+            assert tile_views.energy[arc][kind] == [[pytest.approx(rows[0][0], rel=0.01)]], (arc, kind)
 
 
 def test_tile_leakage_is_the_sum_of_its_slices(tile, tile_run):
@@ -1127,6 +1255,9 @@ def test_tile_liberty_from_the_runs(tile, tile_run):
     group = library.find("cell", TILE)
     enable = group.find("pin", "EN").attributes
     assert float(enable["capacitance"]) == pytest.approx(max(tile_views.capacitance["EN"]), rel=1e-4)
+    for edge, (least, largest) in zip(("rise", "fall"), tile_views.capacitance_range["EN"]):
+        assert [float(value) for value in enable[f"{edge}_capacitance_range"][0]] == [
+            pytest.approx(least, rel=1e-4), pytest.approx(largest, rel=1e-4)]
     for pin in output_pins(group):
         power = pin.related("internal_power", "EN")
         assert values(power.find("rise_power"))[0][0] + values(power.find("fall_power"))[0][0] > 0
@@ -1151,3 +1282,100 @@ def test_built_liberty_holds_the_tile(name):
     assert len(index(library, 1, TILE)) == len(index(library, 2, TILE)) == 3
     for pin in output_pins(group):
         assert len(pin.every("timing")) == len(pin.every("internal_power")) == 4
+    enable = group.find("pin", "EN").attributes
+    for edge in ("rise", "fall"):
+        least, largest = (float(value) for value in enable[f"{edge}_capacitance_range"][0])
+        assert least < largest == float(enable[f"{edge}_capacitance"])
+
+
+# Every slice open, EN drives four D pins with A, B and C high and the met3 bus.
+@pytest.mark.parametrize("name", BUILT_LIBRARIES)
+def test_built_enable_capacitance_is_four_open_d_pins_and_the_bus(name):
+    extracted = ROOT / "build" / "extracted"
+    library = parse_liberty((ROOT / "build" / "lib" / name).read_text())
+    bus = wiring(extracted / f"{TILE}.spice", "EN") - 4 * wiring(extracted / "chox_and4a.spice", "D")
+    assert 1.0 < bus < 5.0
+    slice_pin = library.find("cell", "chox_and4a").find("pin", "D").attributes
+    enable = library.find("cell", TILE).find("pin", "EN").attributes
+    for edge in ("rise", "fall"):
+        expected = 4 * float(slice_pin[f"{edge}_capacitance"]) + bus
+        assert float(enable[f"{edge}_capacitance"]) == pytest.approx(expected, rel=0.03), edge
+
+
+# TILE: SHARED TRANSIENTS
+
+TILE_EXTRACTED = ROOT / "build" / "extracted" / f"{TILE}.spice"
+
+
+@pytest.fixture(scope="module")
+def shared_run(tmp_path_factory):
+    if not TILE_EXTRACTED.is_file():
+        pytest.fail(f"{TILE_EXTRACTED} missing, run signoff extract signoff/choxstack_3v3.toml {TILE}")
+    shared = characterise.read_cell(CONFIG, TILE)
+    alone = dataclasses.replace(shared, grouped=False)
+    runs = tmp_path_factory.mktemp("shared_run")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        together = pool.submit(characterise.characterise_cell, shared, CORNERS[0], OPTIONS, SPEC_POINT, runs,
+                               "shared", TILE_EXTRACTED)
+        apart = pool.submit(characterise.characterise_cell, alone, CORNERS[0], OPTIONS, SPEC_POINT, runs, "alone",
+                            TILE_EXTRACTED)
+    return together.result(), apart.result()
+
+
+def test_alone_every_arc_has_its_own_transient(tile):
+    alone = dataclasses.replace(tile, grouped=False)
+    assert alone.groups == tuple((name,) for name in tile.arcs)
+    assert len(characterise.steps_of(alone, SPEC_POINT)) == 16 + 2
+    assert [len(group) for group in tile.groups] == [4, 4, 4, 1, 1, 1, 1]
+
+
+SHARED_ARCS = [f"{pin}{number}_X{number}" for number in range(4) for pin in "ABC"]
+
+
+@pytest.mark.parametrize("arc", SHARED_ARCS)
+def test_arc_taken_with_its_neighbours_as_alone(shared_run, arc):
+    together, apart = shared_run
+    assert together.transients == 9 and apart.transients == 18
+    for kind, rows in apart.timing[arc].items():
+        assert together.timing[arc][kind] == [[pytest.approx(rows[0][0], rel=0.005)]], kind
+    pin = arc.split("_")[0]
+    assert together.capacitance[pin] == pytest.approx(apart.capacitance[pin], rel=0.005)
+
+
+# X of slices 0 to 2 couples 0.061 fF to the NAND4 output of the next slice,
+# which falls as X rises once both slices switch, and the even split of the
+# shared energy hides the spread between the slices taken alone.
+SHARED_ENERGY_MISSES = {arc: "slice with a right-hand neighbour, rise_power of its share 0.7 to 1.3 % above "
+                        "the arc taken alone at tt 3.3 V" for arc in SHARED_ARCS if arc[1] in "012"}
+
+
+@pytest.mark.parametrize("arc", [
+    pytest.param(arc, marks=pytest.mark.xfail(strict=True, reason=SHARED_ENERGY_MISSES[arc]))
+    if arc in SHARED_ENERGY_MISSES else arc for arc in SHARED_ARCS])
+def test_arc_energy_taken_with_its_neighbours_as_alone(shared_run, arc):
+    together, apart = shared_run
+    for kind, rows in apart.energy[arc].items():
+        assert together.energy[arc][kind] == [[pytest.approx(rows[0][0], rel=0.005)]], kind
+
+
+@pytest.mark.parametrize("arc", SHARED_ARCS)
+def test_arc_cycle_energy_taken_with_its_neighbours_as_alone(shared_run, arc):
+    together, apart = shared_run
+    cycle = [sum(views.energy[arc][kind][0][0] for kind in ("rise_power", "fall_power")) for views in (together, apart)]
+    assert cycle[0] == pytest.approx(cycle[1], rel=0.005)
+
+
+def test_slice_arcs_each_take_a_transient(cell):
+    assert cell.groups == (("A",), ("B",), ("C",), ("D",))
+    assert [step.arcs for step in characterise.arc_steps(cell, SPEC_POINT)] == [("A",), ("B",), ("C",), ("D",)]
+
+
+def test_unshared_arcs_of_two_outputs_share_a_transient(tmp_path):
+    case = read_case(tmp_path, ["X0 = A0 & B0 & EN", "X1 = A1 & EN & C1 & B1"])
+    assert case.inputs == ("A0", "B0", "EN", "A1", "C1", "B1")
+    assert case.groups == (("A0_X0", "A1_X1"), ("B0_X0", "C1_X1"), ("EN_X0",), ("EN_X1",), ("B1_X1",))
+    assert case.side_of(("B0_X0", "C1_X1")) == {"A0": 1, "EN": 1, "A1": 1, "B1": 1}
+    assert case.quiet_of(("A0_X0", "A1_X1")) == ()
+    assert case.quiet_of(("B1_X1",)) == (("X0", 0),)
+    assert characterise.group_state(case, ("A0_X0", "A1_X1"), 1) == (1, 1, 1, 1, 1, 1)
+    assert characterise.group_state(case, ("A0_X0", "A1_X1"), 0) == (0, 1, 1, 0, 1, 1)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -380,13 +381,25 @@ def test_tile_delay_rows_go_by_output(study, monkeypatch):
     assert rows[arcs.index("EN to X3")][2:] == ["0.300", "0.500", "0.150", "0.160"]
 
 
+# EN is 8.0 and 8.1 fF with every slice open and 3.0 and 2.9 fF with every input low.
 def test_tile_capacitance_of_every_input(study, monkeypatch):
-    path = tile_liberty(study, en_x1_0_0_input_fall=6.5e-15 * 3.3)
+    path = tile_liberty(study, en_x1_0_0_input_fall=9.5e-15 * 3.3)
     monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, *config: path)
-    rows = body_cells(datasheet.capacitance_table(TILE, "abc1234", "nokit.toml"))
+    text = datasheet.capacitance_table(TILE, "abc1234", "nokit.toml")
+    assert table_lines(text)[0] == "| pin | rise (fF) | fall (fF) | rise range (fF) | fall range (fF) |"
+    rows = body_cells(text)
     assert [row[0] for row in rows] == sorted(f"{pin}{i}" for pin in "ABC" for i in range(4)) + ["EN"]
-    assert rows[-1] == ["EN", "4.40", "6.50"]
-    assert rows[0] == ["A0", "4.40", "4.30"]
+    assert rows[-1] == ["EN", "8.00", "9.50", "3.00 to 8.00", "2.90 to 9.50"]
+    assert rows[0] == ["A0", "4.40", "4.30", "", ""]
+
+
+def test_garbled_capacitance_range_fails(study, monkeypatch):
+    path = tile_liberty(study)
+    text = path.read_text()
+    path.write_text(re.sub(r"rise_capacitance_range \([^)]*\)", "rise_capacitance_range (3.0)", text))
+    monkeypatch.setattr(datasheet, "committed_liberty", lambda corner, *config: path)
+    with pytest.raises(DatasheetError, match="rise_capacitance_range of EN is not two numbers"):
+        datasheet.capacitance_table(TILE, "abc1234", "nokit.toml")
 
 
 def drop_group(text, start):
