@@ -120,7 +120,7 @@ check-leakage: $(LEAKAGE_TABLES) build/study/leakage_chox_and4a_ff_5v0.txt
 
 study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt build/study/late_input_ss.txt build/study/leakage_chox_and4a_ff_5v0.txt build/study/hand_model.txt
 
-# Every slice's bench at sf and fs (0 C, 3.6 V) and ff (125 C, 3.6 V); about 70 s on 2 cores.
+# Every slice's bench at sf and fs (0 C, 3.6 V) and ff (125 C, 3.6 V).
 build/study/corners.txt: $(foreach cell,$(CELLS),build/extracted/$(cell).spice benches/$(cell:chox_%=%).sp) choxstack/report.py choxstack/spice.py $(CONFIG_3V3) $(VENV)/.installed
 	$(PY) -m choxstack.report --corners
 
@@ -142,7 +142,7 @@ pytest: all
 rules: all
 	$(PY) -m choxstack.rules
 
-# Both configurations run and the pending list is printed whatever the verdicts.
+# The three configurations run and the pending list is printed whatever the verdicts.
 signoff: all
 	status=0; \
 	signoff run $(CONFIG_3V3) || status=1; \

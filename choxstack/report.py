@@ -37,9 +37,7 @@ COMMAND = "python -m choxstack.report"
 CORNERS_COMMAND = f"{COMMAND} --corners"
 
 # Two figures tie when the larger is at most 1 % above the smaller, and a tie
-# matches either order. Routing alone moves a figure by far less: the wiring
-# of the NAND4 output differs by 3 % between chox_and4a and chox_and4c, which
-# are placed alike, and wiring carries under a fifth of any node's load.
+# matches either order.
 TIE = 0.01
 
 
@@ -52,15 +50,16 @@ class Figure:
     name: str  # as the hand model and the benches name it
     title: str
     unit: str
+    noun: str  # in running text
 
 
 FIGURES = (
-    Figure("tpd_ns", "Delay, worst arc at ss", "ns"),
-    Figure("tpd_late_ns", "Late-input delay at ss", "ns"),
-    Figure("sleep_pa", "Sleep leakage at ff", "pA"),
-    Figure("cin_ff", "Input capacitance at tt", "fF"),
-    Figure("area_um2", "Area", "um2"),
-    Figure("energy_fj", "Energy per output transition at tt", "fJ"),
+    Figure("tpd_ns", "Delay, worst arc at ss", "ns", "worst delay"),
+    Figure("tpd_late_ns", "Late-input delay at ss", "ns", "late-input delay"),
+    Figure("sleep_pa", "Sleep leakage at ff", "pA", "sleep leakage"),
+    Figure("cin_ff", "Input capacitance at tt", "fF", "input capacitance"),
+    Figure("area_um2", "Area", "um2", "area"),
+    Figure("energy_fj", "Energy per output transition at tt", "fJ", "energy per output transition"),
 )
 FIGURE_NAMES = tuple(figure.name for figure in FIGURES)
 
@@ -70,6 +69,8 @@ TOPOLOGIES = {
     "chox_and4c": "as chox_and4a, every PMOS as wide as its stage's NMOS",
     "chox_and4d": "as chox_and4a with the stack reversed, D at VGND",
 }
+
+REVERSED_PAIR = ("chox_and4a", "chox_and4d")  # one NAND4 stack in opposite orders
 
 # SOURCES
 SIZING_KEYS = {
@@ -765,6 +766,37 @@ def png(chart):
     return buffer.getvalue()
 
 
+def listed(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def pair_sides(values, first, second):
+    same, apart = [], []
+    for figure in FIGURES:
+        one, other = values[figure.name][first], values[figure.name][second]
+        if tied(one, other):
+            same.append(figure.noun)
+        else:
+            apart.append(f"{figure.noun} ({number(one)} against {number(other)} {figure.unit})")
+    if not apart:
+        return f"the same {listed(same)} within the tolerance"
+    if not same:
+        return f"a different {listed(apart)}"
+    return f"the same {listed(same)} within the tolerance, but a different {listed(apart)}"
+
+
+def pair_text(cells, extracted, hand, balance, pair=REVERSED_PAIR):
+    first, second = pair
+    if first not in cells or second not in cells:
+        return None
+    return (f"{second} has the devices of {first} with the NAND4 stack reversed, so input D is at the top of "
+            f"{first}'s stack and at the bottom of {second}'s. The hand model gives {first} and {second} "
+            f"{pair_sides(hand, first, second)}. The extraction gives them {pair_sides(extracted, first, second)}. "
+            f"Their edge balance, D rise over fall, which the hand model does not give, is "
+            f"{number(balance[first])} against {number(balance[second])}.")
+
+
 def summary_table(cells, extracted, balance, thin, revision, paths):
     rows = []
     for figure in FIGURES:
@@ -802,8 +834,11 @@ def make_report(sources, cells, revision, simulate=None, corners_path=None):
         "width and stack order, and each has the layout path that the first table gives.",
         "",
         "We compare them after Magic extraction, each figure beside the value of the hand model and their ratio. "
-        "The slices are ranked by both, smallest first, and every slice whose two ranks disagree is listed as a "
-        "miss. A miss is a finding about the hand model and never fails the run.",
+        "The extraction carries capacitance only, with no wire resistance (signoff's default parasitics, \"c\"), "
+        "and signoff does not run the antenna rules. "
+        "The slices are ranked by both, smallest first, and a slice is listed as a miss when the two rankings "
+        "place it on opposite sides of another slice, as set out under Rankings. A miss is a finding about the "
+        "hand model and never fails the run.",
         "",
         "## Slices",
         "",
@@ -828,17 +863,14 @@ def make_report(sources, cells, revision, simulate=None, corners_path=None):
         "",
         "## Rankings",
         "",
-        f"Two figures tie when the larger is at most {TIE * 100:g} % above the smaller, and a tie matches either order. "
-        "chox_and4d is chox_and4a with its pins renamed, so the hand model gives both the same value on every "
-        "figure but the late-input delay, and any order of their extracted figures comes from routing alone. "
-        "Routing moves a figure far less than the tolerance: the wiring of the NAND4 output differs by about 3 % "
-        "between chox_and4a and chox_and4c, whose stacks are placed alike, and wiring carries under a fifth of "
-        "the load of any node in these slices.",
-        "",
-        "A slice is a miss on a figure when the extraction and the hand model put it on opposite sides of another "
-        "slice, each by more than the tolerance. Tied slices share a rank.",
+        f"Two figures tie when the larger is at most {TIE * 100:g} % above the smaller, and a tie matches either "
+        "order. A slice is a miss on a figure when the extraction and the hand model put it on opposite sides of "
+        "another slice, each by more than the tolerance. Tied slices share a rank.",
         "",
     ]
+    pair = pair_text(cells, extracted, hand, balance)
+    if pair:
+        lines += [pair, ""]
     for figure in FIGURES:
         ranking = rankings[figure.name]
         lines += [f"### {figure.title}", "",
@@ -876,7 +908,6 @@ def make_report(sources, cells, revision, simulate=None, corners_path=None):
     else:
         for corner in CORNERS:
             lines += [f"### {corner_title(corner)}", "", corner_table(corner, cells, run, revision), ""]
-        lines += [f"The {len(CORNERS) * len(cells)} bench runs took {run.seconds:.0f} s on {run.workers} cores.", ""]
 
     plots = {SLEEP_PLOT: sleep_plot(tables), DELAY_PLOT: delay_plot(curves, slow, "ss")}
     return Comparison("\n".join(lines), plots, misses, run is not None)

@@ -19,27 +19,27 @@ Findings of the design review
      - The sleep current at ff is mostly ngspice's default gmin of 1 pS across the reverse-biased junctions.
      - high
      - gmin = 1e-17 and abstol = 1e-16 in the [spice] options of signoff/choxstack_3v3.toml. The project's ngspice runner reads them from there, so the study and signoff simulate with the same options.
-     - tests/test_bench.py runs benches/and4a.sp at ff on the extracted netlist with gmin = 1e-17 and 1e-18 and holds the sleep figure within 5 % (0.0914 pA and 0.0917 pA when it was written).
+     - tests/test_bench.py runs benches/and4a.sp at ff on the extracted netlist with gmin = 1e-17 and 1e-18 and holds the sleep figure within 5 %. With these options the leakage table of `make all` at 05b28a4 gives chox_and4a 0.1049 pA at ff with every input low.
    * - R2
      - Internal energy goes negative on falling-output arcs when the load's C V^2 is subtracted on every arc.
      - high
      - choxstack/characterise.py subtracts C V^2 only where the supply charges the load (output rising) and stops on an energy that is not positive.
-     - tests/test_characterise.py holds every falling-output energy positive and compares energy with a separate deck. Its case that the falling energy stays below the rising arc's supply energy failed for input A on the first widths (157.2 against 154.3 fJ at tt, 0.3 ns and 10 fF), because A falling recharges the three stack nodes above it as well as the NAND4 output. On the resized cell it holds for every input at tt, ss and ff (140.8 against 157.8 fJ for A at tt in the Liberty of the commit that resized it), so the case is no longer a listed miss. signoff's arcs check re-simulates the energies within its bound.
+     - tests/test_characterise.py holds every falling-output energy positive and compares energy with a separate deck. Its case that the falling energy stays below the rising arc's supply energy failed for input A on the first widths (157.2 against 154.3 fJ at tt, 0.3 ns and 10 fF, recorded at edd573d), because A falling recharges the three stack nodes above it as well as the NAND4 output. On the resized cell it holds for every input at tt, ss and ff, so the case is no longer a listed miss. In the committed lib/chox_tt_025C_3v30.lib at 05b28a4, input A's fall_power is 139.7 fJ against a rising supply energy of 157.8 fJ (its rise_power plus the load's C V^2) at 0.3 ns and 10 fF. signoff's arcs check re-simulates the energies within its bound.
    * - R3
      - Rivals C and D cannot show what they exist to show.
      - medium
      - The late-input delay ranks body effect, and C gives each PMOS the width of its own stage's NMOS.
-     - chox_and4c and chox_and4d are built from A's committed widths, which the sizing study prints and tests/test_sizing.py holds to the CDL. choxstack/study/late_input.py measures the late-input delay at ss (507.2 ps for A, 570.9 ps for D at the commit that added them) beside a Penfield-Rubenstein estimate with each stack device's resistance at its source-to-body voltage, which ranks them the same way. tests/test_late_input.py compares the resistance ratio from the body effect with a sweep of the source (1.277 against 1.278 for D's top device).
+     - chox_and4c and chox_and4d are built from A's committed widths, which the sizing study prints and tests/test_sizing.py holds to the CDL. choxstack/study/late_input.py measures the late-input delay at ss beside a Penfield-Rubenstein estimate with each stack device's resistance at its source-to-body voltage, which ranks them the same way. In `make all` at 05b28a4 it gave 507.2 ps for A and 570.9 ps for D, and a resistance ratio of 1.277 for D's top device. tests/test_late_input.py compares that ratio from the body effect with a sweep of the source.
    * - R4
      - The stack factor counted off devices with nothing across them.
      - medium
      - choxstack/study/stack.py counts only devices that are off (gate drive below VDD/2) with more than VDD/2 across them in the table session's operating point, and prints the NAND4 stack's own factor beside the cell figure.
-     - tests/test_stack.py recomputes the factor at one vector from the printed single-device currents and checks which devices count on a hand-made operating point. At 1110 the counted devices are the D NMOS and the inverter PMOS, and the factor is 1.00 at tt and ff.
+     - tests/test_stack.py recomputes the factor at one vector from the printed single-device currents and checks which devices count on a hand-made operating point. At 1110 the counted devices are the D NMOS and the inverter PMOS, and the factor is 1.00 at tt and ff in the stack reports of `make all` at 05b28a4.
    * - R5
      - The Penfield-Rubenstein estimate left out gate and overlap capacitance.
      - medium
      - choxstack/study/penfield.py adds the inverter's gate capacitance and the overlap of every device on each node, all measured in ngspice, to the extracted wiring and junction capacitance, and compares with the NAND4 fall when A rises last.
-     - tests/test_penfield.py (a three-node ladder against a hand sum in both node orders, R_eq and junction capacitance against second calculations). At tt the estimate was 255.8 ps against a simulated 162.4 ps (1.58 times high) when it was written, and every CI run prints both.
+     - tests/test_penfield.py (a three-node ladder against a hand sum in both node orders, R_eq and junction capacitance against second calculations). At tt the estimate is 310.3 ps against a simulated 192.7 ps (1.61 times high) in build/study/penfield_tt.txt of `make all` at 05b28a4, and every CI run prints both.
    * - R6
      - The per-vector rerun cannot see the all-ones fault, which moves only the sleep mark.
      - high
@@ -58,18 +58,18 @@ Findings of the design review
    * - R9
      - A variant that does not route costs ten minutes of every CI run.
      - high
-     - slice.toml names each cell's generator, and CI runs only that path and fails when it fails. The router's limit is a count, 24 for chox_and4a, twice the 12 iterations that its first layout needed. The resized cell routes on the first pass.
+     - slice.toml names each cell's generator, and CI runs only that path and fails when it fails. The router's limit is a count, 24 for chox_and4a, twice the 12 iterations that its first layout needed (recorded at 69b09a6). The resized cell routes on the first pass (0 iterations in `make all` at 05b28a4).
      - tests/test_layout.py (generator entries and fallback reasons). Every CI run prints the iteration count and time of the lclayout run.
    * - R10
      - The study's separate ngspice processes blow their budget.
      - high
      - One deck holds 16 copies of the cell for the rerun, and one deck holds every distinct device.
-     - The table, the rerun and the single devices take one ngspice process per corner each, 8 to 9 s apiece on the build machine when they were written.
+     - The table, the rerun and the single devices take one ngspice process per corner each.
    * - R11
      - Characterisation with the tile did not fit the budget.
      - high
      - A 5 by 5 grid for slices and 3 by 3 for the tile, one transient per grid point and input, one ngspice process per cell and corner.
-     - `make bench-characterise` prints the run's wall time, processes and transients. chox_and4a at three corners took 147 s on 2 workers and 76 s on 3 when it was written (3 processes, 300 transients). The tile is not built yet.
+     - `make bench-characterise` prints the run's wall time, processes and transients. In `make all` at 05b28a4 on an 8-core host, the 3.3 V characterisation ran 15 processes (five cells at three corners) in 401.0 s. Each corner of chox_and4a took 62.1 to 70.3 s for 100 transients, the other slices 59.8 to 92.9 s, and the tile chox_and4a_tile4, built since a052954, 391.2 to 401.0 s for 144 transients, which sets the wall time.
    * - R12
      - A template change reran the whole flow with room for one retry.
      - medium
@@ -96,8 +96,8 @@ Cases of the second review
    * - S2
      - The tile's EN energy tables each count four switching slices and three extra loads.
      - medium
-     - choxstack/characterise.py takes each EN-to-Xi energy arc with only slice i's A, B and C high and the other slices' inputs low, and the tile's Liberty says so in its header. EN's rise_power comes out negative (-7.2 fJ at tt 3.3 V, 0.3 ns and 10 fF in the Liberty built at the commit that added the tile), because EN couples to VPWR in four slices and the bus and that charge returns to the supply as EN rises, so the check holds rise plus fall positive for an input that feeds several outputs.
-     - tests/test_characterise.py composes EN-to-X0's energy from chox_and4a's own D arc, three idle slices and the bus's coupling to VPWR, and holds the tile's figure to it (157.1 against 145.1 fJ for one slice's D arc on the stand-in tile when it was written, far from the four slices' 580 fJ). In the tt 3.3 V Liberty built at the commit that added the tile, EN to X0 comes to 157.9 fJ for both edges against 145.1 fJ for chox_and4a's D arc.
+     - choxstack/characterise.py takes each EN-to-Xi energy arc with only slice i's A, B and C high and the other slices' inputs low, and the tile's Liberty says so in its header. EN's rise_power comes out negative (-7.2 fJ at tt 3.3 V, 0.3 ns and 10 fF in the committed lib/chox_tt_025C_3v30.lib at 05b28a4), because EN couples to VPWR in four slices and the bus and that charge returns to the supply as EN rises, so the check holds rise plus fall positive for an input that feeds several outputs.
+     - tests/test_characterise.py composes EN-to-X0's energy from chox_and4a's own D arc, three idle slices and the bus's coupling to VPWR, and holds the tile's figure to it. It also holds the tile's A, B and C arcs of one slice each, which are taken four slices at a time, to chox_and4a's own A, B and C arcs within 1 % on the stand-in tile. signoff's arcs check does not judge the tile's per-arc energy (it switches A0 to A3 together as a bus), and signoff/pending says so in a 'tool:' row (157.1 against 145.1 fJ for one slice's D arc on the stand-in tile, far from the four slices' 580 fJ, recorded at a052954). In the committed lib/chox_tt_025C_3v30.lib at 05b28a4, EN to X0 comes to 157.9 fJ for both edges against 145.1 fJ for chox_and4a's D arc.
 
 Miss of the first build and the review after it
 ------------------------------------------------
@@ -112,33 +112,33 @@ Miss of the first build and the review after it
      - fix
      - test or run
    * - B1
-     - The first chox_and4a was sized with the notes' 1/n stack rule on the schematic alone. After extraction it was 0.753 ns at ss against 0.6 ns, 0.15 ns slow, and its D-input balance was 0.729 at tt against 0.8, because four stack NMOS carry 0.367 of one device and not 1/4, and junction and wiring capacitance added 0.10 to 0.16 ns.
+     - The first chox_and4a was sized with the notes' 1/n stack rule on the schematic alone. After extraction it was 0.753 ns at ss against 0.6 ns, 0.15 ns slow, and its D-input balance was 0.729 at tt against 0.8, because four stack NMOS carry 0.367 of one device and not 1/4, and junction and wiring capacitance added 0.10 to 0.16 ns (figures recorded at 293c9bc).
      - high
      - choxstack/study/sizing.py sizes the cell on the load of its own latest extraction (junction area and perimeter per um of width, the extracted wiring kept), with the stack ratios that choxstack/study/mobility.py measures. The CDL now holds 0.97, 0.92, 0.82 and 1.70 um.
-     - signoff's spec check on the resized cell: 0.572 ns at ss, balance 0.990 at tt, 4.29 fF, 0.105 pA at ff (`signoff sim` at the commit that resized it). tests/test_sizing.py holds the committed widths to the study's choice within 0.02 um.
+     - The resized cell in `make all` at 05b28a4: 0.572 ns at ss, balance 0.990 and 4.29 fF at tt in the sizing study, and 0.105 pA at ff in the leakage table. tests/test_sizing.py holds the committed widths to the study's choice within 0.02 um.
    * - T1
      - Equal DC currents (NAND4 PMOS at r k_4 times the stack NMOS, inverter at r) leave no sizing under the input limit that meets 0.6 ns with margin, because on the A-falling arc one NAND4 PMOS also charges the three stack nodes.
      - high
-     - r k_4 and r give only the starting widths. The inverter NMOS follows from equal stage efforts with the stack driving like k_4 times its width, its PMOS is r times that within one finger, and the NAND4 PMOS is set by transient simulation until input A's output rise and fall agree within 1 %. The balance is taken at ss 3.0 V, where the delay limit binds, and not at tt as the plan states: a probe of the study's stand-in deck on the first extraction, over a grid of widths in 0.1 um steps, gave 0.58 to 0.61 ns at ss 3.0 V for every sizing with A balanced within 5 % at tt and under 5 fF at 5 V, because at 125 C the stack slows more than the PMOS. The D-input balance row at tt checks the result. The search has hard bounds (one finger per device, so five columns and 12 tracks) and counts (8 balance rounds, 4 candidates simulated at every corner), and fails naming the limit it could not meet.
+     - r k_4 and r give only the starting widths. The inverter NMOS follows from equal stage efforts with the stack driving like k_4 times its width, its PMOS is r times that within one finger, and the NAND4 PMOS is set by transient simulation until input A's output rise and fall agree within 1 %. The balance is taken at ss 3.0 V, where the delay limit binds, and not at tt as the plan states: a probe of the study's stand-in deck on the first extraction (recorded at 293c9bc), over a grid of widths in 0.1 um steps, gave 0.58 to 0.61 ns at ss 3.0 V for every sizing with A balanced within 5 % at tt and under 5 fF at 5 V, because at 125 C the stack slows more than the PMOS. The D-input balance row at tt checks the result. The search has hard bounds (one finger per device, so five columns and 12 tracks) and counts (8 balance rounds, 4 candidates simulated at every corner), and fails naming the limit it could not meet.
      - tests/test_sizing.py: the balance just inside and just past its tolerance after the last round, a candidate just past each limit, the evaluation count one short, the deck text. tests/test_mobility.py compares k_2 with the middle node solved from single-device sweeps. The study prints its predicted delay for every arc at four corners beside the extracted one, and the test holds them within 3 %.
    * - T2
-     - A layout sized at 3.3 V fails the 5 V rows: on the first widths the D-input balance was 0.617 at tt 5.0 V against 0.75.
+     - A layout sized at 3.3 V fails the 5 V rows: on the first widths the D-input balance was 0.617 at tt 5.0 V against 0.75 (recorded at 293c9bc).
      - high
      - The study reads both locked limits files and judges every candidate on the delay at tt and ss, the input capacitance and the D-input balance at tt, at 3.3 V and at 5 V, each limit tightened by 4 %.
-     - tests/test_sizing.py reads the rows of both files. The bench run by hand on the resized extraction (`signoff sim` with the 5 V limits at the commit that resized it) gave 0.329 ns, balance 0.922 and 4.40 fF at tt 5.0 V and 0.414 ns at ss 4.5 V, inside every 5 V limit. The 5 V configuration itself is not built yet.
+     - tests/test_sizing.py reads the rows of both files. The sizing study of `make all` at 05b28a4 gives 0.329 ns, balance 0.922 and 4.40 fF at tt 5.0 V and 0.414 ns at ss 4.5 V, inside every 5 V limit. The 5 V configuration (signoff/choxstack_5v0.toml, Liberty at 4.5, 5.0 and 5.5 V) is built and signed off since 6d4f4d9.
    * - T3
      - Leakage for every one of the tile's 8192 input states would cost about 40 minutes of CI.
      - high
      - The tile's Liberty gives seven stated states, each from a real tile run: all inputs low, all high, EN high with one slice's A, B and C high (for each slice), and EN low with every other input high. cell_leakage_power is their mean, and the header names the states.
-     - tests/test_characterise.py holds each state within 2 % of the sum of the four slices' own figures at the same levels (every state within 0.2 % on the stand-in tile when it was written). In the tt 3.3 V Liberty built at the commit that added the tile, all inputs low gives 2.631 pW against four times chox_and4a's 0.659 pW.
+     - tests/test_characterise.py holds each state within 2 % of the sum of the four slices' own figures at the same levels (every state within 0.2 % on the stand-in tile, recorded at a052954). In the committed lib/chox_tt_025C_3v30.lib at 05b28a4, all inputs low gives 2.631 pW against four times chox_and4a's 0.659 pW.
    * - T4
-     - The hand-model ranking cannot tell A from D, because D is A with its pins renamed, and their order on every figure but the late-input delay is the parasitic noise of routing.
+     - The hand-model ranking cannot tell A from D, whose NAND4 stacks differ only in order, where their figures lie within the noise of routing.
      - medium
-     - choxstack/report.py ranks the slices by the hand model and by the extraction with a tolerance of 1 %: figures within it are a tie, which matches either order, and a slice is a miss only where the two put it on opposite sides of another slice by more than the tolerance. The late-input delay, the one figure that separates A and D, is in the hand model and the ranking.
-     - tests/test_report.py gives the ranking unequal values in both orders for every figure, ties just inside and just outside the tolerance, and a missing figure, which fails the report. doc/comparison.md lists the misses of each CI run; at the commit that added this row they were C and D on the late-input delay, where the hand model counts D's stack nodes, charged to about 2.3 V, as fully charged.
+     - choxstack/report.py ranks the slices by the hand model and by the extraction with a tolerance of 1 %: figures within it are a tie, which matches either order, and a slice is a miss only where the two put it on opposite sides of another slice by more than the tolerance. The late-input delay and the energy of the D arc, which the stack order separates, are in the hand model and the ranking, and the report states which figures of A and D part.
+     - tests/test_report.py gives the ranking unequal values in both orders for every figure, ties just inside and just outside the tolerance, and a missing figure, which fails the report. doc/comparison.md lists the misses of each CI run. On the study of `make all` at 05b28a4 they are C and D on the late-input delay, where the hand model counts D's stack nodes, charged to about 2.3 V, as fully charged.
    * - T5
      - Variant B routed at the shared height only with lclayout's SMT placer, which calls its solver with no step limit, so CI could not bound its layout time by a count.
      - medium
-     - chox_and4b is placed while drawing (`python -m choxstack.layout.generate chox_and4b --place`) and its placement committed in tech/chox_and4b.placement.json. CI only routes from a copy of it, with the router limit of 20, twice the 10 iterations of the last route, so B needs no fallback generator. The meta, hierarchical and flat placers each stopped at a limit of 60 iterations after 69 to 78 s. Because lclayout orders some shapes by object address, routing repeated only with address randomisation off, and generate.py runs lclayout under setarch for every cell.
+     - chox_and4b is placed while drawing (`python -m choxstack.layout.generate chox_and4b --place`) and its placement committed in tech/chox_and4b.placement.json. CI only routes from a copy of it, with the router limit of 20, twice the 10 iterations that the route took in `make all` at 05b28a4, so B needs no fallback generator. On the draft widths the meta, hierarchical and flat placers each stopped at a limit of 60 iterations after 69 to 78 s (recorded at 0594c67). Because lclayout orders some shapes by object address, routing repeated only with address randomisation off, and generate.py runs lclayout under setarch for every cell.
      - tests/test_placement.py holds the committed placement to the devices and nets of the netlist written from cells/chox_and4b.cdl, and fails a placement with a device missing, added or moved to other nets. Every CI run prints the iterations and time of the route.
 

@@ -498,6 +498,30 @@ def test_report_ranks_the_case_sleep_and_energy(tmp_path):
     assert "| chox_and4a | 124.4 | 120 | 1.037 | 2 | 3 | miss |" in text
 
 
+def test_report_says_where_a_and_d_part(tmp_path):
+    rankings = case_report(tmp_path).text.split("## Rankings", 1)[1].split("###", 1)[0]
+    assert ("The hand model gives chox_and4a and chox_and4d the same worst delay, sleep leakage, input capacitance, "
+            "area and energy per output transition within the tolerance, but a different late-input delay "
+            "(0.5 against 0.56 ns).") in rankings
+    assert ("The extraction gives them the same worst delay, sleep leakage, input capacitance and area within the "
+            "tolerance, but a different late-input delay (0.5072 against 0.5709 ns) and energy per output "
+            "transition (124.4 against 144.4 fJ).") in rankings
+    assert "D rise over fall, which the hand model does not give, is 0.99 against 0.8568." in rankings
+    assert "pins renamed" not in rankings and "routing" not in rankings
+
+
+def test_pair_text_follows_the_figures():
+    hand = {name: {"chox_and4a": 1.0, "chox_and4d": 1.005} for name in FIGURE_NAMES}
+    balance = {"chox_and4a": 1.0, "chox_and4d": 1.0}
+    text = report.pair_text(CELLS, hand, hand, balance)
+    assert "The hand model gives chox_and4a and chox_and4d the same worst delay, late-input delay" in text
+    assert "different" not in text
+    apart = {name: {"chox_and4a": 1.0, "chox_and4d": 2.0} for name in FIGURE_NAMES}
+    text = report.pair_text(CELLS, apart, hand, balance)
+    assert "The extraction gives them a different worst delay (1 against 2 ns), late-input delay" in text
+    assert report.pair_text(PAIR, hand, hand, balance) is None
+
+
 def test_thin_oxide_column_is_never_ranked(tmp_path):
     text = case_report(tmp_path).text
     summary = text.split("## Figures", 1)[1].split("## Rankings", 1)[0]
@@ -519,7 +543,7 @@ def test_report_with_corners_has_a_table_per_corner(tmp_path):
     assert corners.count("Made by `python -m choxstack.report --corners` at commit 1234abc") == len(CORNERS)
     fs = corners.split("### fs, 0 C, 3.6 V", 1)[1].split("###", 1)[0]
     assert "| worst | chox_and4d | chox_and4d | chox_and4c | chox_and4d | chox_and4d |" in fs
-    assert "took 81 s on 2 cores" in corners
+    assert "took" not in corners
 
 
 def test_report_with_corners_names_the_worst_balance_at_fs(tmp_path):
@@ -532,7 +556,7 @@ def test_report_with_corners_names_the_worst_balance_at_fs(tmp_path):
     assert corners.count("Made by `python -m choxstack.report --corners` at commit 1234abc") == len(CORNERS)
     fs = corners.split("### fs, 0 C, 3.6 V", 1)[1].split("###", 1)[0]
     assert "| worst | chox_and4d | chox_and4d | chox_and4c | chox_and4d | chox_and4d |" in fs
-    assert "took 81 s on 2 cores" in corners
+    assert "took" not in corners
 
 
 def test_report_with_a_faulty_corners_file_fails(tmp_path):

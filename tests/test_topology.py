@@ -98,7 +98,7 @@ def test_stacks_of_chox_and4b_stand_in():
     assert [gates(stack) for stack in found.stacks] == [[{"A"}, {"B"}], [{"C"}, {"D"}], [{"n1"}, {"n2"}]]
 
 
-@pytest.mark.xfail(strict=True, reason="cells/chox_and4b.cdl was resized to 0.59, 1.18, 0.66 and 2.86 um after "
+@pytest.mark.xfail(strict=True, reason="cells/chox_and4b.cdl was resized to 0.58, 1.12, 0.65 and 2.82 um after "
                                        "the stand-in took the draft widths 0.90, 1.26, 0.80 and 3.40 um")
 def test_stand_in_has_the_topology_of_the_chox_and4b_schematic():
     drawn = topology.read_slice(ROOT / "cells" / "chox_and4b.cdl", "chox_and4b")

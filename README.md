@@ -1,6 +1,6 @@
 # choxstack
 
-choxstack is a study of rival layouts for one function, a 4-input AND (X = A & B & C & D), for SKY130. Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5 (L >= 0.5 um, W >= 0.42 um), because the gates serve 3.3 V and 5 V control logic that must leak as little as possible while its domain sleeps. Each variant is a pitch-matched slice with its own rails and taps and no row template. LibreCell's lclayout lays out each slice from our own technology file, a KLayout Python step finishes it, and the variants are compared after Magic extraction.
+choxstack is a study of rival layouts for one function, a 4-input AND (X = A & B & C & D), for SKY130. Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5 (L >= 0.5 um, W >= 0.42 um), because the gates serve 3.3 V and 5 V control logic that must leak as little as possible while its domain sleeps. Each variant is a pitch-matched slice with its own rails and taps and no row template. LibreCell's lclayout lays out each slice from our own technology file, a KLayout Python step finishes it, and the variants are compared after Magic extraction. That extraction carries capacitance only and no wire resistance, because signoff's parasitics setting is left at its default ("c"), and signoff notes the antenna rules as not run.
 
 The slices built so far:
 
@@ -20,7 +20,7 @@ Two commands do all the set-up on a fresh machine:
     make          # builds the library (3.3 V and 5 V configurations) and the study figures
     make test     # runs the tests, then signoff on what make built
 
-`make` creates the project's virtual environment in .venv and installs the package with its pins. `.ci/run` does the same from a clean clone and also installs the system packages that it needs.
+`make` creates the project's virtual environment in .venv and installs the package with the versions that pyproject.toml gives. `.ci/run` does the same from a clean clone and also installs the system packages that it needs.
 
 The build needs these tools on PATH, which the machine provides:
 
@@ -34,7 +34,7 @@ The build needs these tools on PATH, which the machine provides:
 
 The kit is read from $PDK_ROOT/sky130A (default /opt/pdk).
 
-Python packages are pinned in pyproject.toml. klayout is held below 0.30 because lclayout 0.0.18 fails on 0.30 while filling notches. signoff uses its own KLayout and is not affected. No package stands in for one that the plan names.
+pyproject.toml pins lclayout (0.0.18), liberty-parser (0.0.29) and matplotlib (3.11.2) to exact versions. klayout is a range (>=0.29,<0.30), held below 0.30 because lclayout 0.0.18 fails on 0.30 while filling notches. pytest, the one test dependency, is not pinned. signoff uses its own KLayout and is not affected. No package stands in for one that the plan names.
 
 ## Sign-off
 
@@ -55,7 +55,7 @@ For each cell, `make CELL` runs these steps:
 
 ## Characterisation
 
-`signoff extract` writes build/extracted/CELL.spice, the netlist with parasitics that signoff itself simulates. choxstack/characterise.py runs one ngspice process per cell and corner on it and writes build/lib/chox_CORNER.lib for the tt, ss and ff corners of each configuration (chox_tt_025C_3v30, chox_ss_125C_3v00 and chox_ff_000C_3v60 at 3.3 V, chox_tt_025C_5v00, chox_ss_125C_4v50 and chox_ff_000C_5v50 at 5 V), with the same grid at both supplies and the time of each process and configuration printed. The grid is 5 input transitions by 5 loads for a slice and 3 by 3 for the tile, with one transient per grid point and input carrying both output edges. The tile's EN-to-Xi energy arcs are taken with only slice i's A, B and C high, and its Liberty gives the leakage of seven stated states instead of all 8192. `make views` copies the Liberty to lib/, and signoff compares the two. The specify block of cells/CELL.v is generated from the committed tt Liberty at 0.3 ns and 10 fF by `make specify`.
+`signoff extract` writes build/extracted/CELL.spice, the netlist with parasitics that signoff itself simulates. choxstack/characterise.py runs one ngspice process per cell and corner on it and writes build/lib/chox_CORNER.lib for the tt, ss and ff corners of each configuration (chox_tt_025C_3v30, chox_ss_125C_3v00 and chox_ff_000C_3v60 at 3.3 V, chox_tt_025C_5v00, chox_ss_125C_4v50 and chox_ff_000C_5v50 at 5 V), with the same grid at both supplies and the time of each process and configuration printed. The grid is 5 input transitions by 5 loads for a slice and 3 by 3 for the tile, with one transient per grid point and input carrying both output edges. The tile's A, B and C arcs are taken for all four slices in one transient each (A0 to A3 together, and so on), so a tile corner takes 65 transients instead of 144: 7 a grid point and two for EN's capacitance. Each of those arcs keeps its own delay, transition and pin charge, and its energy is a quarter of the transient's. The tile's EN-to-Xi arcs are taken alone with only slice i's A, B and C high. EN's capacitance is given with every slice open (A, B and C high), its largest state, and rise_capacitance_range and fall_capacitance_range run down to every input low. The tile's Liberty gives the leakage of seven stated states instead of all 8192. `make views` copies the Liberty to lib/, and signoff compares the two. The specify block of cells/CELL.v is generated from the committed tt Liberty at 0.3 ns and 10 fF by `make specify`.
 
 ## Study
 
@@ -65,11 +65,11 @@ The sizing study (choxstack/study/sizing.py, build/study/sizing_CELL.txt) measur
 
 The late-input study (choxstack/study/late_input.py, build/study/late_input_ss.txt) tells A from D, whose stack is reversed, at ss 3.0 V. Input D rises last with A, B and C high, and one ngspice process gives the delay to X and the fall of the NAND4 output for both extracted cells. Beside each fall stands a Penfield-Rubenstein estimate over the nodes that start charged, which are the NAND4 output in A and also every stack node in D ("Body Effect" and "Switch-Level RC Models" in "Circuit Characterization and Performance Estimation"). Each stack device's equivalent resistance is measured at the source-to-body voltage that the cell's operating point gives it, and node capacitance is counted as in the Penfield study. Wire resistance is left out, because the extracted netlists that both the estimate and the simulation use carry none.
 
-The hand model (choxstack/study/hand_model.py, build/study/hand_model.txt) predicts each slice's delay and late-input delay at ss, sleep current at ff, input capacitance at tt, area and energy per output transition from SKY130 values that it measures, in the terms of the reference notes. `make report` writes doc/comparison.md: every figure of the four slices beside the hand model, the two rankings, with figures within 1 % of each other a tie, the list of slices whose ranks differ (a miss never fails CI), sky130_fd_sc_hd__and4_1 at 1.8 V as thin-oxide context, the corner tables of `make corners` and two plots. CI runs both.
+The hand model (choxstack/study/hand_model.py, build/study/hand_model.txt) predicts each slice's delay and late-input delay at ss, sleep current at ff, input capacitance at tt, area and energy per output transition from SKY130 values that it measures, in the terms of the reference notes. `make report` writes doc/comparison.md: every figure of the four slices beside the hand model, the two rankings, with figures within 1 % of each other a tie, the list of misses, the slices that the two rankings put on opposite sides of another slice (a miss never fails CI), sky130_fd_sc_hd__and4_1 at 1.8 V as thin-oxide context, the corner tables of `make corners` and two plots. CI runs both.
 
 benches/and4a.sp is the bench behind A's specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners. benches/and4b.sp, and4c.sp and and4d.sp are the same deck for the rivals and measure their stretch rows.
 
-slice.toml names the generator of each cell. A cell that lclayout cannot place or route is drawn by a generator of our own, and slice.toml gives the reason. doc/layout_notes.md records each lclayout run.
+slice.toml names the generator of each slice, and every slice is drawn by lclayout. A generator of our own for a cell that lclayout cannot place or route is not built yet, because no cell needs it, and signoff/pending carries a row (choxstack:fallback) that says so. doc/layout_notes.md records each lclayout run.
 
 ## Make targets
 
@@ -91,7 +91,7 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | views | copies the rebuilt LEF and Liberty to lef/ and lib/ |
 | rules | the own thick-oxide rule deck on every build/gds file |
 | test | pytest, the own rule deck, signoff, then the report |
-| signoff | `signoff run` on both configurations, then the pending list |
+| signoff | `signoff run` on the 3.3 V, 5 V and abutment configurations, then the pending list |
 
 ## Repository
 
@@ -105,6 +105,6 @@ slice.toml names the generator of each cell. A cell that lclayout cannot place o
 | benches/ | ngspice decks for the specification rows |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review table, layout notes and datasheets |
-| tests/ | tests, tests/cases (own inputs), tests/fixtures (taken from elsewhere), tests/faults (planted bugs) |
+| tests/ | tests, tests/cases (own inputs), tests/faults (planted bugs) |
 
 GDS, extracted netlists, waveforms and logs stay in build/ and are never committed.

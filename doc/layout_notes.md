@@ -1,16 +1,18 @@
 # Layout notes
 
-These notes record how each slice was laid out and what the lclayout attempts gave. The figures below come from `make CELL` on the build machine (8 cores, lclayout 0.0.18, klayout 0.29.12) at the commit that added them. CI prints the same summary line on every run.
+Every slice holds a row of thick-oxide NMOS and a row of thick-oxide PMOS between a VGND rail and a VPWR rail whose centres are 5.0 um apart. It is 5.6 um high over both rails and as wide as a whole number of 0.5 um met2 tracks. lclayout places and routes it from tech/lclayout_sky130_g5v0.py, and the finishing step pads it to its pitch and draws nwell, hvi, the implants and the two taps. Its pins are met2 stripes on fixed tracks, so slices abut side by side in any order. The tile is drawn from four finished slices.
+
+Unless a figure names another commit, the lclayout figures below are those of `make all` at 05b28a4 on an 8-core host (lclayout 0.0.18, klayout 0.29.12), as generate.py printed them. CI prints the same summary line on every run.
 
 ## chox_and4a
 
 lclayout places and routes chox_and4a, so slice.toml names lclayout as its generator and no fallback exists.
 
-The command, as choxstack/layout/generate.py runs it with PYTHONHASHSEED=1:
+The command, as choxstack/layout/generate.py runs it with PYTHONHASHSEED=1 (the first line of build/lclayout/chox_and4a/lclayout.log, with paths shortened):
 
-    lclayout --cell chox_and4a --netlist build/lclayout/chox_and4a.sp \
-        --tech tech/lclayout_sky130_g5v0.py --output-dir build/lclayout/chox_and4a \
-        --placer meta --route-max-iter 24
+    setarch x86_64 --addr-no-randomize lclayout --cell chox_and4a \
+        --netlist build/lclayout/chox_and4a.sp --tech tech/lclayout_sky130_g5v0.py \
+        --output-dir build/lclayout/chox_and4a --placer meta --route-max-iter 24
 
 | item | result |
 | --- | --- |
@@ -18,10 +20,10 @@ The command, as choxstack/layout/generate.py runs it with PYTHONHASHSEED=1:
 | placement | Euler placer, five columns, D nearest the NAND4 output (D C B A, then the inverter) |
 | routing | first pass, no rip-up (lclayout prints 0 iterations), of the limit of 24 |
 | lclayout's own LVS | SUCCESS |
-| run time | 5 to 8 s |
+| run time | 7.6 s |
 | slice | 12 tracks (6.0 um) by 5.6 um, pins D C B A X on tracks 2 4 6 8 11 |
 
-The first layout (NAND4 NMOS 1.24 um, NAND4 PMOS 0.68 um, inverter 0.77 and 1.68 um) needed 12 routing iterations and 13 to 14 s. The sizing study then narrowed the stack and widened the NAND4 PMOS and the inverter NMOS. The slice kept its five columns, its 12 tracks and its area, and the pins moved by at most 0.34 um along their tracks.
+The first layout (NAND4 NMOS 1.24 um, NAND4 PMOS 0.68 um, inverter 0.77 and 1.68 um) needed 12 routing iterations and 13 to 14 s (recorded at 69b09a6). The sizing study then narrowed the stack and widened the NAND4 PMOS and the inverter NMOS. The slice kept its five columns, its 12 tracks and its area, and the pins moved by at most 0.34 um along their tracks.
 
 The placement printed by lclayout:
 
@@ -39,7 +41,7 @@ Two settings of the technology file decided whether the cell routed correctly:
 
 chox_and4b is two NAND2 into a NOR2. lclayout routes it at the shared height only with its SMT placer, and that placer runs its solver with no step limit of its own. The placement is therefore made while drawing and committed in tech/chox_and4b.placement.json, and the build only routes from a copy of it with the router's count as its limit. A test fails when the committed placement no longer matches the devices and nets of the netlist that lclayout reads from the CDL.
 
-The attempts on the draft widths (NAND2 0.90 and 1.26 um, NOR2 0.80 and 3.40 um, each NOR2 PMOS in two fingers), with a router limit of 60 iterations:
+The attempts on the draft widths (NAND2 0.90 and 1.26 um, NOR2 0.80 and 3.40 um, each NOR2 PMOS in two fingers), with a router limit of 60 iterations, as recorded at 0594c67:
 
 | placer | columns | result | run time |
 | --- | --- | --- | --- |
@@ -63,7 +65,7 @@ At the sized widths the same SMT placement routes in 10 iterations, so the limit
 | placement | SMT placer, eight columns: the second NAND2 (D C), the NOR2 (NMOS and the four PMOS fingers), the first NAND2 (A B) |
 | routing | 10 iterations of the limit of 20 |
 | lclayout's own LVS | SUCCESS |
-| run time | 15 to 26 s |
+| run time | 24.2 s |
 | slice | 18 tracks (9.0 um) by 5.6 um, pins D C X A B on tracks 2 4 8 14 16 |
 
 The placement printed by lclayout:
@@ -77,7 +79,7 @@ lclayout also labels nets on diffusion, poly and contacts in this cell. Such lab
 
 ## chox_and4c and chox_and4d
 
-C and D are A's netlist with one change each, so lclayout lays them out as it does A, with the meta placer in five columns, and both route on the first pass of the limit of 24, in 6 to 7 s. Both slices are 12 tracks by 5.6 um.
+C and D are A's netlist with one change each, so lclayout lays them out as it does A, with the meta placer in five columns, and both route on the first pass of the limit of 24, C in 8.0 s and D in 6.5 s. Both slices are 12 tracks by 5.6 um.
 
 | cell | widths | placement | pins (tracks) |
 | --- | --- | --- | --- |
@@ -95,9 +97,9 @@ The tile is drawn by choxstack/layout/tile.py and not by lclayout: four instance
 
 The tile's own ports are labelled in the top cell: EN on met3, Ai, Bi, Ci and Xi on the slices' met2 pins, VPWR and VGND on the rails. The abutment block places the tile between two chox_and4a.
 
-The EN bus crosses the X pins of the slices, with 0.036 fF of coupling to each of X0 to X2 and 0.018 fF to X3 in the extraction. A sharp EN rise (0.03 ns) lifts an idle output by 30 mV at ss 3.0 V with 1 fF on it, 1 % of the swing, and the output is back on its rail well before the window's end. The characteriser allows an idle output a glitch of up to 10 % of the swing and holds it within 1 % of its rail at the end of each window.
+The EN bus crosses the X pins of the slices, with 0.036 fF of coupling to each of X0 to X2 and 0.018 fF to X3 in the extraction of `make all` at 05b28a4. A sharp EN rise (0.03 ns) lifted an idle output by 30 mV at ss 3.0 V with 1 fF on it, 1 % of the swing, in the run recorded at a052954, and the output was back on its rail well before the window's end. The characteriser allows an idle output a glitch of up to 10 % of the swing and holds it within 1 % of its rail at the end of each window.
 
-signoff reads A0 to A3, B0 to B3, C0 to C3 and X0 to X3 as buses and drives their bits together in its arcs check, so all four slices switch in its simulations. Its energy items print one bit's Liberty figure beside the supplies' energy of four slices (194.1 against 776.6 fJ for A0 at tt 3.3 V in the run at the commit that added the tile) and pass. Its EN capacitance, as charge over swing with every slice's stack open, is 19.9 to 21.0 fF in the six corners against the Liberty's 15.7 to 16.2 fF, which is taken with one slice open as each EN arc is, and this is within its factor of 1.35.
+signoff reads A0 to A3, B0 to B3, C0 to C3 and X0 to X3 as buses and drives their bits together in its arcs check, so all four slices switch in its simulations. Its energy items print one bit's Liberty figure beside the supplies' energy of four slices (194.1 against 776.6 fJ for A0 at tt 3.3 V in the signoff run recorded at a052954) and pass. Its EN capacitance, as charge over swing with every slice's stack open, was 19.9 to 21.0 fF in the six corners in that run, against the committed Liberty's 15.7 to 16.2 fF at 05b28a4, which is taken with one slice open as each EN arc is, and this is within its factor of 1.35.
 
 ## Finishing
 
@@ -105,8 +107,8 @@ The finishing step takes the lclayout GDS through one Magic pass, so nsdm, psdm,
 
 The side-edge keep-out of slice.toml (half of each layer's spacing rule for diffusion, taps, poly, li1, met1, met2, nsdm, psdm, npc and hvntm) is checked on every finished slice, so any two slices can abut. Rails, nwell and hvi run to the edges, and hvi runs 0.35 um past them so that abutted slices form one hvi region.
 
-Magic grows hvntm 0.185 um around the 5 V NMOS diffusion, which brings it within 0.17 um of the side edges of chox_and4a. Two abutted copies then broke hvntm.2 (0.7 um) across the junction. hvntm therefore also runs edge to edge, over the band that slice.toml gives below the nwell, and the keep-out holds hvntm outside that band.
+Magic grows hvntm 0.185 um around the 5 V NMOS diffusion, which brought it within 0.17 um of the side edges of chox_and4a. Two abutted copies then broke hvntm.2 (0.7 um) across the junction (recorded at 8283cc5). hvntm therefore also runs edge to edge, over the band that slice.toml gives below the nwell, and the keep-out holds hvntm outside that band.
 
-The own rule deck (rules/hv_extra.drc) found the substrate tap 0.155 um from the lower hvi edge, short of difftap.22 (0.185 um), which signoff's drc does not judge. The tap now sits 0.03 um above the rail centre.
+The own rule deck (rules/hv_extra.drc) found the substrate tap 0.155 um from the lower hvi edge at 8e3c35f, short of difftap.22 (0.185 um), which signoff's drc does not judge. The tap now sits 0.03 um above the rail centre.
 
 signoff measures chox_and4a.area_um2 over everything drawn, so the hvi margin counts: 6.7 um by 5.6 um gives 37.52 um2 against the goal of 40 um2, where the boundary alone is 33.6 um2.
