@@ -40,7 +40,7 @@ The tile is four slice pitches wide and as high as a slice.
 | --- | --- | --- |
 | 24.000 | 5.600 | 134.40 |
 
-Made by `make datasheet` from lef/chox_and4a_tile4.lef at commit bc6694a.
+Made by `make datasheet` from lef/chox_and4a_tile4.lef at commit bcbed72.
 <!-- end table -->
 
 ## Pin capacitance
@@ -48,23 +48,23 @@ Made by `make datasheet` from lef/chox_and4a_tile4.lef at commit bc6694a.
 Charge over swing at tt (3.3 V, 25 C). EN is given with every slice open (A, B and C high), when all four outputs switch and EN carries its largest charge. Its range runs from every input low, when every NAND4 stack is off, to that state. A driver of EN is sized on the every-slice-open figure.
 
 <!-- table capacitance -->
-| pin | rise (fF) | fall (fF) |
-| --- | --- | --- |
-| A0 | 4.21 | 4.17 |
-| A1 | 4.21 | 4.17 |
-| A2 | 4.21 | 4.17 |
-| A3 | 4.21 | 4.17 |
-| B0 | 4.13 | 4.10 |
-| B1 | 4.14 | 4.10 |
-| B2 | 4.14 | 4.10 |
-| B3 | 4.14 | 4.10 |
-| C0 | 4.14 | 4.11 |
-| C1 | 4.14 | 4.11 |
-| C2 | 4.14 | 4.11 |
-| C3 | 4.14 | 4.11 |
-| EN | 15.52 | 15.80 |
+| pin | rise (fF) | fall (fF) | rise range (fF) | fall range (fF) |
+| --- | --- | --- | --- | --- |
+| A0 | 4.21 | 4.17 |  |  |
+| A1 | 4.21 | 4.17 |  |  |
+| A2 | 4.21 | 4.17 |  |  |
+| A3 | 4.21 | 4.17 |  |  |
+| B0 | 4.13 | 4.10 |  |  |
+| B1 | 4.13 | 4.10 |  |  |
+| B2 | 4.13 | 4.10 |  |  |
+| B3 | 4.13 | 4.10 |  |  |
+| C0 | 4.14 | 4.11 |  |  |
+| C1 | 4.14 | 4.11 |  |  |
+| C2 | 4.14 | 4.11 |  |  |
+| C3 | 4.14 | 4.11 |  |  |
+| EN | 20.13 | 20.12 | 13.99 to 20.13 | 14.36 to 20.12 |
 
-Made by `make datasheet` from lib/chox_tt_025C_3v30.lib at commit bc6694a.
+Made by `make datasheet` from lib/chox_tt_025C_3v30.lib at commit bcbed72.
 <!-- end table -->
 
 ## Delay and transition
@@ -76,38 +76,38 @@ The arcs of each output are close to those of a lone chox_and4a, with EN in plac
 | --- | --- | --- | --- | --- | --- |
 | tt | A0 to X0 | 0.369 | 0.430 | 0.155 | 0.131 |
 | tt | B0 to X0 | 0.367 | 0.408 | 0.156 | 0.126 |
-| tt | C0 to X0 | 0.362 | 0.383 | 0.156 | 0.123 |
+| tt | C0 to X0 | 0.362 | 0.383 | 0.156 | 0.122 |
 | tt | EN to X0 | 0.353 | 0.355 | 0.156 | 0.120 |
 | tt | A1 to X1 | 0.369 | 0.430 | 0.155 | 0.131 |
-| tt | B1 to X1 | 0.367 | 0.408 | 0.156 | 0.127 |
+| tt | B1 to X1 | 0.367 | 0.409 | 0.156 | 0.127 |
 | tt | C1 to X1 | 0.362 | 0.384 | 0.156 | 0.123 |
 | tt | EN to X1 | 0.353 | 0.356 | 0.156 | 0.120 |
 | tt | A2 to X2 | 0.369 | 0.430 | 0.155 | 0.131 |
-| tt | B2 to X2 | 0.367 | 0.408 | 0.156 | 0.127 |
+| tt | B2 to X2 | 0.367 | 0.409 | 0.156 | 0.127 |
 | tt | C2 to X2 | 0.362 | 0.384 | 0.156 | 0.123 |
 | tt | EN to X2 | 0.353 | 0.356 | 0.156 | 0.120 |
 | tt | A3 to X3 | 0.369 | 0.430 | 0.155 | 0.131 |
-| tt | B3 to X3 | 0.367 | 0.408 | 0.156 | 0.126 |
-| tt | C3 to X3 | 0.362 | 0.383 | 0.156 | 0.123 |
+| tt | B3 to X3 | 0.367 | 0.408 | 0.156 | 0.127 |
+| tt | C3 to X3 | 0.361 | 0.383 | 0.156 | 0.123 |
 | tt | EN to X3 | 0.352 | 0.355 | 0.156 | 0.120 |
 | ss | A0 to X0 | 0.574 | 0.574 | 0.228 | 0.195 |
-| ss | B0 to X0 | 0.562 | 0.544 | 0.228 | 0.188 |
+| ss | B0 to X0 | 0.562 | 0.545 | 0.228 | 0.188 |
 | ss | C0 to X0 | 0.540 | 0.510 | 0.228 | 0.182 |
 | ss | EN to X0 | 0.512 | 0.472 | 0.228 | 0.178 |
 | ss | A1 to X1 | 0.574 | 0.574 | 0.228 | 0.195 |
-| ss | B1 to X1 | 0.562 | 0.545 | 0.228 | 0.188 |
-| ss | C1 to X1 | 0.540 | 0.510 | 0.228 | 0.182 |
+| ss | B1 to X1 | 0.562 | 0.545 | 0.229 | 0.188 |
+| ss | C1 to X1 | 0.540 | 0.511 | 0.229 | 0.182 |
 | ss | EN to X1 | 0.512 | 0.472 | 0.228 | 0.178 |
 | ss | A2 to X2 | 0.574 | 0.574 | 0.228 | 0.195 |
-| ss | B2 to X2 | 0.562 | 0.545 | 0.228 | 0.188 |
-| ss | C2 to X2 | 0.540 | 0.510 | 0.228 | 0.182 |
+| ss | B2 to X2 | 0.562 | 0.545 | 0.229 | 0.188 |
+| ss | C2 to X2 | 0.540 | 0.511 | 0.229 | 0.182 |
 | ss | EN to X2 | 0.512 | 0.472 | 0.228 | 0.178 |
 | ss | A3 to X3 | 0.574 | 0.574 | 0.228 | 0.195 |
-| ss | B3 to X3 | 0.562 | 0.544 | 0.228 | 0.188 |
-| ss | C3 to X3 | 0.540 | 0.510 | 0.228 | 0.182 |
+| ss | B3 to X3 | 0.562 | 0.544 | 0.229 | 0.188 |
+| ss | C3 to X3 | 0.539 | 0.510 | 0.229 | 0.183 |
 | ss | EN to X3 | 0.511 | 0.471 | 0.228 | 0.178 |
 
-At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `make datasheet` from lib/chox_tt_025C_3v30.lib, lib/chox_ss_125C_3v00.lib at commit bc6694a.
+At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `make datasheet` from lib/chox_tt_025C_3v30.lib, lib/chox_ss_125C_3v00.lib at commit bcbed72.
 <!-- end table -->
 
 ## Leakage
@@ -125,7 +125,7 @@ The VPWR current and the static power P = I x VDD of the seven stated states at 
 | A3, B3, C3, EN | X3 | 3.061 | 11.02 |
 | all but EN | none | 10.6 | 38.15 |
 
-Made by `make datasheet` from lib/chox_ff_000C_3v60.lib at commit bc6694a.
+Made by `make datasheet` from lib/chox_ff_000C_3v60.lib at commit bcbed72.
 <!-- end table -->
 
 ## 5 V operation
@@ -133,23 +133,23 @@ Made by `make datasheet` from lib/chox_ff_000C_3v60.lib at commit bc6694a.
 The same layout at 5 V, from the Liberty of the 5 V configuration: pin capacitance at tt (5.0 V, 25 C), delays at tt and ss (4.5 V, 125 C), and the seven stated leakage states at ff (5.5 V, 0 C).
 
 <!-- table capacitance_5v0 -->
-| pin | rise (fF) | fall (fF) |
-| --- | --- | --- |
-| A0 | 4.33 | 4.30 |
-| A1 | 4.33 | 4.31 |
-| A2 | 4.33 | 4.31 |
-| A3 | 4.33 | 4.31 |
-| B0 | 4.26 | 4.23 |
-| B1 | 4.26 | 4.24 |
-| B2 | 4.26 | 4.24 |
-| B3 | 4.26 | 4.24 |
-| C0 | 4.26 | 4.24 |
-| C1 | 4.26 | 4.24 |
-| C2 | 4.26 | 4.24 |
-| C3 | 4.26 | 4.24 |
-| EN | 15.66 | 16.00 |
+| pin | rise (fF) | fall (fF) | rise range (fF) | fall range (fF) |
+| --- | --- | --- | --- | --- |
+| A0 | 4.33 | 4.30 |  |  |
+| A1 | 4.33 | 4.30 |  |  |
+| A2 | 4.33 | 4.30 |  |  |
+| A3 | 4.33 | 4.31 |  |  |
+| B0 | 4.26 | 4.23 |  |  |
+| B1 | 4.26 | 4.23 |  |  |
+| B2 | 4.26 | 4.23 |  |  |
+| B3 | 4.26 | 4.23 |  |  |
+| C0 | 4.26 | 4.24 |  |  |
+| C1 | 4.26 | 4.24 |  |  |
+| C2 | 4.26 | 4.24 |  |  |
+| C3 | 4.26 | 4.24 |  |  |
+| EN | 20.58 | 20.57 | 14.02 to 20.58 | 14.47 to 20.57 |
 
-Made by `make datasheet` from lib/chox_tt_025C_5v00.lib at commit bc6694a.
+Made by `make datasheet` from lib/chox_tt_025C_5v00.lib at commit bcbed72.
 <!-- end table -->
 
 <!-- table delay_5v0 -->
@@ -157,13 +157,13 @@ Made by `make datasheet` from lib/chox_tt_025C_5v00.lib at commit bc6694a.
 | --- | --- | --- | --- | --- | --- |
 | tt | A0 to X0 | 0.234 | 0.330 | 0.115 | 0.106 |
 | tt | B0 to X0 | 0.242 | 0.313 | 0.116 | 0.102 |
-| tt | C0 to X0 | 0.248 | 0.292 | 0.116 | 0.099 |
+| tt | C0 to X0 | 0.248 | 0.293 | 0.116 | 0.099 |
 | tt | EN to X0 | 0.249 | 0.269 | 0.116 | 0.097 |
-| tt | A1 to X1 | 0.234 | 0.330 | 0.115 | 0.106 |
+| tt | A1 to X1 | 0.235 | 0.330 | 0.115 | 0.106 |
 | tt | B1 to X1 | 0.242 | 0.313 | 0.116 | 0.102 |
 | tt | C1 to X1 | 0.248 | 0.293 | 0.116 | 0.099 |
 | tt | EN to X1 | 0.249 | 0.269 | 0.116 | 0.097 |
-| tt | A2 to X2 | 0.234 | 0.330 | 0.115 | 0.106 |
+| tt | A2 to X2 | 0.235 | 0.330 | 0.115 | 0.106 |
 | tt | B2 to X2 | 0.242 | 0.313 | 0.116 | 0.102 |
 | tt | C2 to X2 | 0.248 | 0.293 | 0.116 | 0.099 |
 | tt | EN to X2 | 0.249 | 0.269 | 0.116 | 0.097 |
@@ -171,24 +171,24 @@ Made by `make datasheet` from lib/chox_tt_025C_5v00.lib at commit bc6694a.
 | tt | B3 to X3 | 0.242 | 0.313 | 0.116 | 0.102 |
 | tt | C3 to X3 | 0.248 | 0.292 | 0.116 | 0.099 |
 | tt | EN to X3 | 0.248 | 0.269 | 0.116 | 0.096 |
-| ss | A0 to X0 | 0.359 | 0.415 | 0.160 | 0.147 |
-| ss | B0 to X0 | 0.360 | 0.395 | 0.160 | 0.141 |
+| ss | A0 to X0 | 0.359 | 0.416 | 0.159 | 0.147 |
+| ss | B0 to X0 | 0.360 | 0.396 | 0.160 | 0.141 |
 | ss | C0 to X0 | 0.357 | 0.371 | 0.161 | 0.136 |
 | ss | EN to X0 | 0.351 | 0.343 | 0.160 | 0.132 |
 | ss | A1 to X1 | 0.359 | 0.416 | 0.160 | 0.147 |
-| ss | B1 to X1 | 0.360 | 0.396 | 0.160 | 0.141 |
+| ss | B1 to X1 | 0.360 | 0.396 | 0.161 | 0.142 |
 | ss | C1 to X1 | 0.357 | 0.371 | 0.161 | 0.136 |
 | ss | EN to X1 | 0.351 | 0.343 | 0.160 | 0.132 |
 | ss | A2 to X2 | 0.359 | 0.416 | 0.160 | 0.147 |
-| ss | B2 to X2 | 0.360 | 0.396 | 0.160 | 0.141 |
+| ss | B2 to X2 | 0.360 | 0.396 | 0.161 | 0.142 |
 | ss | C2 to X2 | 0.357 | 0.371 | 0.161 | 0.136 |
 | ss | EN to X2 | 0.351 | 0.343 | 0.160 | 0.132 |
 | ss | A3 to X3 | 0.359 | 0.415 | 0.160 | 0.147 |
-| ss | B3 to X3 | 0.360 | 0.395 | 0.160 | 0.141 |
+| ss | B3 to X3 | 0.360 | 0.395 | 0.161 | 0.142 |
 | ss | C3 to X3 | 0.357 | 0.371 | 0.161 | 0.136 |
 | ss | EN to X3 | 0.350 | 0.343 | 0.160 | 0.132 |
 
-At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `make datasheet` from lib/chox_tt_025C_5v00.lib, lib/chox_ss_125C_4v50.lib at commit bc6694a.
+At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `make datasheet` from lib/chox_tt_025C_5v00.lib, lib/chox_ss_125C_4v50.lib at commit bcbed72.
 <!-- end table -->
 
 <!-- table leakage_5v0 -->
@@ -202,5 +202,5 @@ At an input transition of 0.3 ns (20 % to 80 %) and a load of 10 fF. Made by `ma
 | A3, B3, C3, EN | X3 | 13.36 | 73.5 |
 | all but EN | none | 27.73 | 152.5 |
 
-Made by `make datasheet` from lib/chox_ff_000C_5v50.lib at commit bc6694a.
+Made by `make datasheet` from lib/chox_ff_000C_5v50.lib at commit bcbed72.
 <!-- end table -->
