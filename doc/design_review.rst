@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the plan's design review (R1 to R12), the cases of its second review (S1 and S2), the miss of the first build (B1) and the findings of the review after it (T1 to T5). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
+This table follows the findings of the plan's design review (R1 to R12), the cases of its second review (S1 and S2), the miss of the first build (B1) the findings of the review after it (T1 to T5) and the findings of the review of the bus driver release (U1 to U4). Each row gives the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and its part stands on signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -142,3 +142,35 @@ Miss of the first build and the review after it
      - chox_and4b is placed while drawing (`python -m choxstack.layout.generate chox_and4b --place`) and its placement committed in tech/chox_and4b.placement.json. CI only routes from a copy of it, with the router limit of 20, twice the 10 iterations that the route took in `make all` at 05b28a4, so B needs no fallback generator. On the draft widths the meta, hierarchical and flat placers each stopped at a limit of 60 iterations after 69 to 78 s (recorded at 0594c67). Because lclayout orders some shapes by object address, routing repeated only with address randomisation off, and generate.py runs lclayout under setarch for every cell.
      - tests/test_placement.py holds the committed placement to the devices and nets of the netlist written from cells/chox_and4b.cdl, and fails a placement with a device missing, added or moved to other nets. Every CI run prints the iterations and time of the route.
 
+Findings of the bus driver review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - lclayout draws every gate at the technology file's 0.5 um, so it cannot draw the L = 0.8 um sleep NMOS of chox_busdrv4s, and lvs would fail on L.
+     - high
+     - A stage with any device at another L is drawn by the fallback generator, and slice.toml gives the reason.
+     - Not built yet: chox_busdrv4s and choxstack/layout/fallback.py stand on signoff/pending.
+   * - U2
+     - CI passes 60 minutes on two cores once the bus driver release adds about 13 minutes to a run that took 50 to 56.
+     - high
+     - The tile's A, B and C arcs are taken for all four slices in one transient each, so a tile corner takes 65 transients instead of 144 (7 a grid point and two for EN's capacitance). Each arc keeps its own delay, transition and pin charge, and its energy is a quarter of the transient's.
+     - tests/test_characterise.py takes every A, B and C arc of the extracted tile alone and four at a time at tt 3.3 V, 0.3 ns and 10 fF, and holds delay, transition and pin charge within 0.5 % (all within 0.25 %). Energy misses on nine arcs: rise_power of slices 0 to 2 comes out 0.7 to 1.3 % above the arc taken alone, because X couples 0.061 fF to the next slice's NAND4 output, which falls as X rises once both switch. Those cases are listed misses, rise plus fall holds within 0.5 % on every arc, and signoff/pending carries the row. The clean-clone CI run of bcbed72 on two cores (taskset -c 0,1, empty HOME) took 2776 s, with characterisation at 595 s for 3.3 V and 603 s for 5 V, against 850 s and 822 s recorded for the same run of 05b28a4. README gives every step of it.
+   * - U3
+     - signoff's logic check on the enable row, with 193 inputs, would walk hundreds of vector steps at 3.5 to 7 s a step.
+     - high
+     - The row's configuration gives a short stated vector sequence, as chox_pairs does, and README says that logic ran on those vectors only.
+     - Not built yet: chox_enable_row stands on signoff/pending.
+   * - U4
+     - The row's sleep limit of 15 pA does not follow from its parts' own limits (64 slices at 0.5 pA and the driver at 5 pA allow 37 pA), so a failing row would not point at its cause.
+     - medium
+     - The limit is an allocation of 0.2 pA a slice and 2 pA for the driver, and the study checks each part against its share.
+     - Not built yet: the study of the enable row stands on signoff/pending with the row.

@@ -933,14 +933,6 @@ def test_enable_charge_step_out_of_bounds_names_the_state(tile, changes, message
         views_by_hand(tile, **changes)
 
 
-def test_missing_enable_charge_is_an_error_not_zero(tile):
-    figures = dict(figures_by_hand(tile, SPEC_POINT))
-    del figures["en_others_1_input_rise"]
-    with pytest.raises(characterise.CharacteriseError,
-                       match="EN with every other input high at 0.3 ns and 10 fF: en_others_1_input_rise not measured"):
-        characterise.cell_views(tile, CORNERS[0], SPEC_POINT, spice.Figures(figures, "hand figures"), 9)
-
-
 def test_settling_grows_with_the_load():
     assert characterise.settle_ns(1.0) == pytest.approx(1.1)
     assert characterise.settle_ns(50.0) == pytest.approx(6.0)
@@ -992,12 +984,17 @@ def test_quiet_output_held_high(peak, fall, problem):
         assert re.match(problem, found)
 
 
-def test_missing_tile_figure_names_the_arc(tile):
+@pytest.mark.parametrize("figure, step", [
+    ("en_x2_0_0_input_fall", "EN to X2 at 0.3 ns and 10 fF"),
+    ("a3_x3_0_0_delay_rise", "A0 to X0, A1 to X1, A2 to X2 and A3 to X3 at 0.3 ns and 10 fF"),
+    ("en_others_1_input_rise", "EN with every other input high at 0.3 ns and 10 fF"),
+])
+def test_missing_tile_figure_names_the_step(tile, figure, step):
     figures = dict(figures_by_hand(tile, SPEC_POINT))
-    del figures["en_x2_0_0_input_fall"]
+    del figures[figure]
     with pytest.raises(characterise.CharacteriseError,
-                       match="chox_and4a_tile4 at tt, EN to X2 at 0.3 ns and 10 fF: en_x2_0_0_input_fall not measured"):
-        characterise.cell_views(tile, CORNERS[0], SPEC_POINT, spice.Figures(figures, "hand figures"), 16)
+                       match=re.escape(f"chox_and4a_tile4 at tt, {step}: {figure} not measured")):
+        characterise.cell_views(tile, CORNERS[0], SPEC_POINT, spice.Figures(figures, "hand figures"), 9)
 
 
 def test_missing_leakage_before_an_edge_fails(tile):

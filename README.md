@@ -36,6 +36,25 @@ The kit is read from $PDK_ROOT/sky130A (default /opt/pdk).
 
 pyproject.toml pins lclayout (0.0.18), liberty-parser (0.0.29) and matplotlib (3.11.2) to exact versions. klayout is a range (>=0.29,<0.30), held below 0.30 because lclayout 0.0.18 fails on 0.30 while filling notches. pytest, the one test dependency, is not pinned. signoff uses its own KLayout and is not affected. No package stands in for one that the plan names.
 
+## CI time
+
+CI must end within 60 minutes on two cores. `.ci/run` on a clean clone of bcbed72, with an empty HOME and pinned to two cores (`taskset -c 0,1`), took 2776 s. Its steps, in the order `make test` runs them:
+
+| step | time (s) |
+| --- | --- |
+| virtual environment and pip install | 71 |
+| layout and LEF of the five cells | 51 |
+| extraction | 13 |
+| characterisation, 3.3 V (12 slice and 3 tile processes) | 595 |
+| characterisation, 5 V | 603 |
+| study (of which the sizing study of the four slices 429) | 555 |
+| pytest | 337 |
+| own rule deck | 28 |
+| signoff, 3.3 V (with the faults) | 294 |
+| signoff, 5 V | 94 |
+| signoff, abutment | 37 |
+| corner benches and report | 93 |
+
 ## Sign-off
 
 `signoff run signoff/choxstack_3v3.toml` and `signoff run signoff/choxstack_5v0.toml` judge the same slices with the Liberty, benches and rows of each supply, and each ends with one verdict line. The planted faults run in the 3.3 V configuration only. `signoff run signoff/choxstack_abutment.toml` judges chox_pairs, a test block in which every ordered pair of slices abuts once and the tile stands between two chox_and4a, for DRC, LVS, LEF and logic. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which `make test` prints after every run. Each row there gives the plain reason why a check, cell, figure or fault of the specification is not met or not built yet. No release is cut while the list holds a row.

@@ -99,7 +99,9 @@ The tile's own ports are labelled in the top cell: EN on met3, Ai, Bi, Ci and Xi
 
 The EN bus crosses the X pins of the slices, with 0.036 fF of coupling to each of X0 to X2 and 0.018 fF to X3 in the extraction of `make all` at 05b28a4. A sharp EN rise (0.03 ns) lifted an idle output by 30 mV at ss 3.0 V with 1 fF on it, 1 % of the swing, in the run recorded at a052954, and the output was back on its rail well before the window's end. The characteriser allows an idle output a glitch of up to 10 % of the swing and holds it within 1 % of its rail at the end of each window.
 
-signoff reads A0 to A3, B0 to B3, C0 to C3 and X0 to X3 as buses and drives their bits together in its arcs check, so all four slices switch in its simulations. Its energy items print one bit's Liberty figure beside the supplies' energy of four slices (194.1 against 776.6 fJ for A0 at tt 3.3 V in the signoff run recorded at a052954) and pass. Its EN capacitance, as charge over swing with every slice's stack open, was 19.9 to 21.0 fF in the six corners in that run, against the committed Liberty's 15.7 to 16.2 fF at 05b28a4, which is taken with one slice open as each EN arc is, and this is within its factor of 1.35.
+signoff reads A0 to A3, B0 to B3, C0 to C3 and X0 to X3 as buses and drives their bits together in its arcs check, so all four slices switch in its simulations. Its energy items print one bit's Liberty figure beside the supplies' energy of four slices (194.5 against 776.6 fJ for A0 at tt 3.3 V, 30 ps and 1 fF, in the clean-clone CI run of bcbed72) and pass, so signoff does not judge the tile's energy per arc, and signoff/pending says so. Its EN capacitance, as charge over swing with every slice's stack open, is the state that the Liberty now gives, and the two agree within 0.1 % in all six corners in that run (19.86 to 20.95 fF). Until 05b28a4 the Liberty took EN with one slice open, as each EN arc is, and gave 15.7 to 16.2 fF, so a driver sized from it would have seen up to 27 % more load than it was told.
+
+Since 7237f8b the characteriser takes the A, B and C arcs of the four slices in one transient each. The slices are not quite apart: X of slices 0 to 2 couples 0.061 fF to the NAND4 output of the slice to its right, which falls as X rises once both switch. At 0.3 ns and 10 fF at tt 3.3 V, delay, transition and pin charge move by at most 0.25 % against an arc taken alone, and rise_power of slices 0 to 2 by 0.7 to 1.3 % (tests/test_characterise.py lists those nine arcs as misses). Against the Liberty of 05b28a4, whose arcs were each taken alone, the tile's delays moved by up to 2.4 % and its transitions by up to 1.2 % over the six corners, both at 2.0 ns and 1 fF where a switching neighbour weighs most (cell_rise of A3 at 5.0 V), and its rise_power by up to 1.6 % at 50 fF.
 
 ## Finishing
 
