@@ -3,6 +3,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := chox_and4a chox_and4b chox_and4c chox_and4d
 TILES := chox_and4a_tile4
+DRIVERS := chox_busdrv4s
+STAGES := chox_busdrv4s_s1 chox_busdrv4s_s2 chox_busdrv4s_s3 chox_busdrv4s_s4
 CONFIG_3V3 := signoff/choxstack_3v3.toml
 CONFIG_5V0 := signoff/choxstack_5v0.toml
 CONFIG_ABUTMENT := signoff/choxstack_abutment.toml
@@ -15,7 +17,7 @@ LEAKAGE_TABLES := $(foreach cell,$(CELLS),build/study/leakage_$(cell)_tt.txt bui
 STACK_REPORTS := $(foreach cell,$(CELLS),build/study/stack_$(cell)_tt.txt build/study/stack_$(cell)_ff.txt)
 LEAKAGE_SOURCES := choxstack/study/leakage.py choxstack/study/topology.py choxstack/cdl.py choxstack/spice.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 
-.PHONY: all library study report corners 3v3 5v0 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) $(TILES) views test pytest rules signoff pending clean
+.PHONY: all library study report corners 3v3 5v0 abutment characterise bench-characterise specify check-leakage datasheet $(CELLS) $(TILES) $(DRIVERS) $(STAGES) views test pytest rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -39,11 +41,19 @@ build/lef/%.lef: build/gds/%.gds cells/%.v choxstack/layout/lef.py $(VENV)/.inst
 build/gds/chox_and4a_tile4.gds: build/gds/chox_and4a.gds tech/slice.toml choxstack/layout/tile.py choxstack/layout/template.py choxstack/layout/layers.py choxstack/layout/finish.py $(VENV)/.installed
 	$(PY) -m choxstack.layout.tile chox_and4a_tile4
 
-$(CELLS) $(TILES): %: build/gds/%.gds build/lef/%.lef
+# A driver's stages are subcircuits of its CDL, and the driver abuts them as they are.
+$(STAGES:%=build/gds/%.gds): build/gds/%.gds: cells/chox_busdrv4s.cdl $(LAYOUT_SOURCES) $(VENV)/.installed
+	$(PY) -m choxstack.layout.generate $*
+
+build/gds/chox_busdrv4s.gds: $(STAGES:%=build/gds/%.gds) cells/chox_busdrv4s.cdl $(LAYOUT_SOURCES) $(VENV)/.installed
+	$(PY) -m choxstack.layout.driver chox_busdrv4s
+
+$(CELLS) $(TILES) $(DRIVERS): %: build/gds/%.gds build/lef/%.lef
+$(STAGES): %: build/gds/%.gds
 
 library: 3v3 5v0
-3v3: $(CELLS) $(TILES) $(LIBS_3V3)
-5v0: $(CELLS) $(TILES) $(LIBS_5V0)
+3v3: $(CELLS) $(TILES) $(DRIVERS) $(LIBS_3V3)
+5v0: $(CELLS) $(TILES) $(DRIVERS) $(LIBS_5V0)
 
 # EXTRACTION AND CHARACTERISATION
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
@@ -52,24 +62,25 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 build/extracted/chox_and4a_tile4.spice: cells/chox_and4a.cdl
 
 $(LIBS_3V3) &: $(foreach cell,$(CELLS) $(TILES),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
-	$(PY) -m choxstack.characterise --config $(CONFIG_3V3)
+	$(PY) -m choxstack.characterise --config $(CONFIG_3V3) $(CELLS) $(TILES)
 
 $(LIBS_5V0) &: $(foreach cell,$(CELLS) $(TILES),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_5V0) signoff/choxstack_5v0.limits.toml $(VENV)/.installed
-	$(PY) -m choxstack.characterise --config $(CONFIG_5V0)
+	$(PY) -m choxstack.characterise --config $(CONFIG_5V0) $(CELLS) $(TILES)
 
 characterise: $(LIBS_3V3) $(LIBS_5V0)
 
 bench-characterise: $(foreach cell,$(CELLS) $(TILES),build/extracted/$(cell).spice) $(VENV)/.installed
-	$(PY) -m choxstack.characterise --bench
+	$(PY) -m choxstack.characterise --bench $(CELLS) $(TILES)
 
 # Rewrites the generated specify block of each cell's Verilog from the committed tt Liberty.
 specify: $(VENV)/.installed
 	$(foreach cell,$(CELLS) $(TILES),$(PY) -m choxstack.specify $(cell);)
 
 # The test block abuts every ordered pair of slices.
-# The tile stands between two chox_and4a, so A leads the list.
-build/gds/chox_pairs.gds: $(foreach cell,$(CELLS) $(TILES),build/gds/$(cell).gds cells/$(cell).cdl cells/$(cell).v) choxstack/layout/abutment.py choxstack/cdl.py
-	$(PY) -m choxstack.layout.abutment $(CELLS) --tile chox_and4a_tile4
+# The tile stands between two chox_and4a, so A leads the list, and the driver
+# follows another chox_and4a with a second tile on its bus.
+build/gds/chox_pairs.gds: $(foreach cell,$(CELLS) $(TILES) $(DRIVERS),build/gds/$(cell).gds cells/$(cell).cdl cells/$(cell).v) choxstack/layout/abutment.py choxstack/cdl.py
+	$(PY) -m choxstack.layout.abutment $(CELLS) --tile chox_and4a_tile4 --driver chox_busdrv4s
 
 build/abutment/chox_pairs.lef: build/gds/chox_pairs.gds choxstack/layout/lef.py
 	$(PY) -m choxstack.layout.lef chox_pairs --gds $< --verilog build/abutment/chox_pairs.v --out $@
@@ -77,7 +88,7 @@ build/abutment/chox_pairs.lef: build/gds/chox_pairs.gds choxstack/layout/lef.py
 abutment: build/abutment/chox_pairs.lef
 
 # Copies the rebuilt LEF and Liberty over the committed ones, for a commit after a change.
-views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS) $(TILES))) $(LIBS_3V3) $(LIBS_5V0)
+views: $(addprefix build/lef/,$(addsuffix .lef,$(CELLS) $(TILES) $(DRIVERS))) $(LIBS_3V3) $(LIBS_5V0)
 	cp $(filter build/lef/%,$^) lef/
 	cp $(filter build/lib/%,$^) lib/
 
@@ -118,7 +129,14 @@ check-leakage: $(LEAKAGE_TABLES) build/study/leakage_chox_and4a_ff_5v0.txt
 	status=0; for cell in $(CELLS); do $(PY) -m choxstack.study.leakage $$cell --check || status=1; done; \
 	$(PY) -m choxstack.study.leakage chox_and4a --check --supply 5v0 --corner ff || status=1; exit $$status
 
-study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt build/study/late_input_ss.txt build/study/leakage_chox_and4a_ff_5v0.txt build/study/hand_model.txt
+# The stage-ratio study sizes the bus driver on the tile's EN load and the driver's latest extraction.
+build/study/stage_ratio.txt: lib/chox_tt_025C_3v30.lib build/extracted/chox_busdrv4s.spice cells/chox_busdrv4s.cdl choxstack/study/stage_ratio.py $(STUDY_SOURCES) $(VENV)/.installed
+	@mkdir -p $(dir $@)
+	$(PY) -m choxstack.study.stage_ratio > $@.part
+	cat $@.part
+	mv $@.part $@
+
+study: $(foreach cell,$(CELLS),build/study/sizing_$(cell).txt) $(LEAKAGE_TABLES) $(STACK_REPORTS) build/study/penfield_tt.txt build/study/late_input_ss.txt build/study/leakage_chox_and4a_ff_5v0.txt build/study/hand_model.txt build/study/stage_ratio.txt
 
 # Every slice's bench at sf and fs (0 C, 3.6 V) and ff (125 C, 3.6 V).
 build/study/corners.txt: $(foreach cell,$(CELLS),build/extracted/$(cell).spice benches/$(cell:chox_%=%).sp) choxstack/report.py choxstack/spice.py $(CONFIG_3V3) $(VENV)/.installed

@@ -153,13 +153,14 @@ def commit():
 
 
 def library(config=spice.CONFIG, template=None):
-    """The slices of the configuration; a tile of slices is no variant and stays out."""
+    """The slices of the configuration; tiles and bus drivers are no AND4 variants and stay out."""
     try:
         cells = library_cells(config)
-        tiles = (template or load_template()).get("tile", {})
+        template = template or load_template()
     except (CharacteriseError, TemplateError) as error:
         raise ReportError(str(error)) from None
-    cells = [cell for cell in cells if cell not in tiles]
+    others = {**template.get("tile", {}), **template.get("driver", {})}
+    cells = [cell for cell in cells if cell not in others]
     unknown = [cell for cell in cells if cell not in TOPOLOGIES]
     if unknown:
         raise ReportError(f"no topology written down for {', '.join(unknown)}")

@@ -157,8 +157,8 @@ Findings of the bus driver review
    * - U1
      - lclayout draws every gate at the technology file's 0.5 um, so it cannot draw the L = 0.8 um sleep NMOS of chox_busdrv4s, and lvs would fail on L.
      - high
-     - A stage with any device at another L is drawn by the fallback generator, and slice.toml gives the reason.
-     - Not built yet: chox_busdrv4s and choxstack/layout/fallback.py stand on signoff/pending.
+     - A stage with any device at another L is drawn by the fallback generator (choxstack/layout/fallback.py), and slice.toml gives the reason. Stages 1 and 3 of chox_busdrv4s, whose NMOS are the L = 0.8 um sleep devices, go that way, and so does stage 4, which lclayout's placers did not place.
+     - tests/test_driver.py refuses lclayout for a stage whose gate is just past the technology file's length, passes the same stage named fallback, and holds every stage that slice.toml gives to lclayout to gates of that length. signoff's lvs matches the driver's L = 0.8 um devices in both configurations in every CI run.
    * - U2
      - CI passes 60 minutes on two cores once the bus driver release adds about 13 minutes to a run that took 50 to 56.
      - high

@@ -611,8 +611,14 @@ def test_command_writes_nothing_without_a_hand_model(case_command, tmp_path, cap
     assert not case_command.exists()
 
 
-def test_tiles_stay_out_of_the_comparison():
-    template = {"tile": {"chox_and4a_tile4": {"slice": "chox_and4a"}}}
+def test_tiles_and_drivers_stay_out_of_the_comparison():
+    template = {"tile": {"chox_and4a_tile4": {"slice": "chox_and4a"}},
+                "driver": {"chox_busdrv4s": {"stages": ["chox_busdrv4s_s1"]}}}
     cells = report.library(template=template)
-    assert "chox_and4a_tile4" not in cells
     assert cells == ["chox_and4a", "chox_and4b", "chox_and4c", "chox_and4d"]
+
+
+def test_driver_missing_from_the_template_fails():
+    template = {"tile": {"chox_and4a_tile4": {"slice": "chox_and4a"}}}
+    with pytest.raises(report.ReportError, match="no topology written down for chox_busdrv4s"):
+        report.library(template=template)

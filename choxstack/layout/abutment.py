@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 from choxstack.cdl import CdlError, subcircuit_ports
-from choxstack.layout.layers import BOUNDARY, MET1_LABEL, MET2_LABEL, MET3_LABEL
+from choxstack.layout.layers import BOUNDARY, MET1_LABEL, MET2_LABEL, MET3, MET3_LABEL
 from choxstack.layout.lef import LefError, read_ports
 from choxstack.layout.template import ROOT
 
@@ -18,7 +18,7 @@ class AbutmentError(Exception):
     pass
 
 
-def pair_sequence(cells, tiles=()):
+def pair_sequence(cells, tiles=(), drivers=()):
     # An Euler circuit of the complete digraph with loops, so consecutive slices
     # give every ordered pair exactly once.
     if not cells:
@@ -37,6 +37,11 @@ def pair_sequence(cells, tiles=()):
     sequence = circuit[::-1]
     for tile in tiles:
         sequence += [tile, cells[0]]
+
+    # A driver follows the first slice and drives the EN bus of the first tile
+    # placed after it, which the first slice closes again.
+    for driver in drivers:
+        sequence += [driver, tiles[0], cells[0]] if tiles else [driver, cells[0]]
     return sequence
 
 
@@ -63,6 +68,40 @@ def _labels(layout, cell, spec):
     ]
 
 
+def edge_buses(layout, cell, box):
+    """Labelled met3 pieces that touch the left or right edge, with their y span."""
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*MET3))).merged()
+    found = {"left": [], "right": []}
+    for pin, trans in _labels(layout, cell, MET3_LABEL):
+        for piece in metal.each():
+            if not piece.inside(trans.disp):
+                continue
+            span = piece.bbox()
+            if span.left <= box.left:
+                found["left"].append((pin, span.bottom, span.top))
+            if span.right >= box.right:
+                found["right"].append((pin, span.bottom, span.top))
+    return found
+
+
+# A bus that leaves one block at its right edge and enters the next at its
+# left edge, on the same track, is one net, and the block keeps the left name.
+def joined_pins(before, after, before_nets):
+    joined = {}
+    for pin, bottom, top in after["left"]:
+        for other, other_bottom, other_top in before["right"]:
+            if bottom < other_top and other_bottom < top:
+                joined[pin] = before_nets[other]
+    return joined
+
+
+def instance_nets(instance, index):
+    _, pins, joined = instance
+    nets = block_nets(pins, index)
+    nets.update(joined)
+    return nets
+
+
 def build_layout(sequence, gds_folder):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -70,6 +109,7 @@ def build_layout(sequence, gds_folder):
     instances = []
     x = 0
     height = None
+    buses = None
     for index, name in enumerate(sequence):
         path = pathlib.Path(gds_folder) / f"{name}.gds"
         if not path.is_file():
@@ -92,10 +132,14 @@ def build_layout(sequence, gds_folder):
         labels = sorted(((pin, trans, spec) for spec in SIGNAL_LABELS for pin, trans in _labels(source, cell, spec)),
                         key=lambda label: label[0])
         pins = [pin for pin, _, _ in labels]
+        own = edge_buses(source, cell, box)
+        joined = joined_pins(buses, own, instance_nets(instances[-1], index - 1)) if instances else {}
         nets = block_nets(pins, index)
         for pin, trans, spec in labels:
-            top.shapes(layout.layer(*spec)).insert(db.Text(nets[pin], shift * trans))
-        instances.append((name, pins))
+            if pin not in joined:
+                top.shapes(layout.layer(*spec)).insert(db.Text(nets[pin], shift * trans))
+        instances.append((name, pins, joined))
+        buses = own
         if index == 0:
             for rail, trans in _labels(source, cell, MET1_LABEL):
                 top.shapes(layout.layer(*MET1_LABEL)).insert(db.Text(rail, trans))
@@ -113,20 +157,26 @@ def build_layout(sequence, gds_folder):
 
 
 def ports_of(instances):
-    return [block_nets(pins, index)[pin] for index, (_, pins) in enumerate(instances) for pin in pins] + list(RAILS)
+    ports = []
+    for index, instance in enumerate(instances):
+        _, pins, joined = instance
+        nets = instance_nets(instance, index)
+        ports += [nets[pin] for pin in pins if pin not in joined]
+    return ports + list(RAILS)
 
 
 def schematic(instances, cdl_folder):
     lines = [f".SUBCKT {BLOCK} {' '.join(ports_of(instances))}"]
     definitions = {}
-    for index, (name, pins) in enumerate(instances):
+    for index, instance in enumerate(instances):
+        name, _, _ = instance
         path = pathlib.Path(cdl_folder) / f"{name}.cdl"
         try:
             ports = subcircuit_ports(path, name)
         except CdlError as error:
             raise AbutmentError(str(error)) from None
         definitions[name] = path.read_text().strip()
-        nets = block_nets(pins, index)
+        nets = instance_nets(instance, index)
         unlabelled = [port for port in ports if port not in RAILS and port not in nets]
         if unlabelled:
             raise AbutmentError(f"{path}: port {', '.join(unlabelled)} of {name} has no label in its GDS")
@@ -139,18 +189,20 @@ def verilog(instances, verilog_folder):
     modules = {}
     declarations = []
     bodies = []
-    for index, (name, pins) in enumerate(instances):
+    for index, instance in enumerate(instances):
+        name, pins, joined = instance
         path = pathlib.Path(verilog_folder) / f"{name}.v"
         try:
             directions = read_ports(path, name)
         except LefError as error:
             raise AbutmentError(str(error)) from None
         modules[name] = path.read_text().strip()
-        nets = block_nets(pins, index)
+        nets = instance_nets(instance, index)
         for pin in pins:
             if pin not in directions:
                 raise AbutmentError(f"{path}: {name} has no port {pin}")
-            declarations.append(f"    {directions[pin].lower()} {nets[pin]}")
+            if pin not in joined:
+                declarations.append(f"    {directions[pin].lower()} {nets[pin]}")
         connections = ", ".join(f".{pin}({nets[pin]})" for pin in pins)
         bodies.append(f"    {name} slice{index} ({connections});")
     top = [
@@ -172,11 +224,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--tile", action="append", default=[],
                         help="a tile to place with the first slice on both sides (repeatable)")
+    parser.add_argument("--driver", action="append", default=[],
+                        help="a driver to place after the first slice, followed by the first tile (repeatable)")
     parser.add_argument("--out", default=str(ROOT / "build" / "abutment"))
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     try:
-        sequence = pair_sequence(args.cells, args.tile)
+        sequence = pair_sequence(args.cells, args.tile, args.driver)
         layout, instances = build_layout(sequence, ROOT / "build" / "gds")
         cdl = schematic(instances, ROOT / "cells")
         model = verilog(instances, ROOT / "cells")

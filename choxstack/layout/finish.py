@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import pathlib
 import shutil
@@ -117,17 +118,27 @@ def draw_wells(layout, cell, template, width, height):
     cell.shapes(_layer(layout, HVI)).insert(_box(layout, -margin, 0, width + margin, height))
 
 
-def draw_taps(layout, cell, template, tech):
+def tap_places(template, tech, side, width):
+    half_x = tech.licon_size / 2000 + tech.tap_licon_enclosure / 1000
+    first = template["tap"][side]["x_um"]
+    pitch = template["tap"]["pitch_um"]
+    last = width - template["edge_keepout_um"]["tap"] - half_x
+    count = max(1, math.floor((last - first) / pitch + 1e-9) + 1)
+    return [first + index * pitch for index in range(count)]
+
+
+def draw_taps(layout, cell, template, tech, width):
     licon = tech.licon_size / 1000
     half_x = licon / 2 + tech.tap_licon_enclosure / 1000
     half_y = licon / 2 + tech.diff_licon_enclosure / 1000
     for side, implant in (("substrate", PSDM), ("well", NSDM)):
-        x = template["tap"][side]["x_um"]
         y = template["tap"][side]["y_um"]
-        tap = _box(layout, x - half_x, y - half_y, x + half_x, y + half_y)
-        cell.shapes(_layer(layout, TAP)).insert(tap)
-        cell.shapes(_layer(layout, implant)).insert(tap)
-        cell.shapes(_layer(layout, LICON)).insert(_box(layout, x - licon / 2, y - licon / 2, x + licon / 2, y + licon / 2))
+        for x in tap_places(template, tech, side, width):
+            tap = _box(layout, x - half_x, y - half_y, x + half_x, y + half_y)
+            cell.shapes(_layer(layout, TAP)).insert(tap)
+            cell.shapes(_layer(layout, implant)).insert(tap)
+            cell.shapes(_layer(layout, LICON)).insert(
+                _box(layout, x - licon / 2, y - licon / 2, x + licon / 2, y + licon / 2))
 
 
 # MAGIC PASS
@@ -281,7 +292,7 @@ def finish(cell_name, source, target, work, template=None, tech=None):
     signal_points = {name: db.Point(point.x, point.y + shift) for name, point in signal_points.items()}
 
     draw_wells(layout, cell, template, width, height)
-    draw_taps(layout, cell, template, tech)
+    draw_taps(layout, cell, template, tech, width)
     magic_implants(layout, cell, pathlib.Path(work))
     draw_hvntm_band(layout, cell, template, width)
     draw_pins(layout, cell, template, tech, cell_name, signal_points)

@@ -11,8 +11,11 @@ import time
 
 import klayout.db as db
 
+from choxstack.layout import fallback
+from choxstack.layout.fallback import FallbackError
 from choxstack.layout.finish import FinishError, finish
 from choxstack.layout.lcnetlist import NetlistError, lclayout_netlist
+from choxstack.layout.schematic import SchematicError, check_gate_lengths, read_subcircuit, schematic_path
 from choxstack.layout.template import (
     ROOT,
     TECH_FILE,
@@ -151,7 +154,7 @@ def prepare_lclayout(cell, template, build, place=False, root=ROOT):
     folder = build / "lclayout" / cell
     folder.mkdir(parents=True, exist_ok=True)
     netlist = build / "lclayout" / f"{cell}.sp"
-    netlist.write_text(lclayout_netlist(cell, root / "cells" / f"{cell}.cdl", template, load_tech()))
+    netlist.write_text(lclayout_netlist(cell, schematic_path(cell, template, build, root), template, load_tech()))
     (folder / f"{cell}.gds").unlink(missing_ok=True)
 
     # lclayout rewrites the file given to --placement-file, so it only ever
@@ -207,14 +210,32 @@ def run_lclayout(cell, template, build, place=False, root=ROOT):
     return gds
 
 
+def run_fallback(cell, template, tech, build):
+    source, stage, pitch, tracks = fallback.generate(cell, template, tech, build)
+    print(f"fallback: {fallback.describe(stage, pitch)}, pins "
+          + ", ".join(f"{pin} on track {track}" for pin, track in sorted(tracks.items())))
+
+    # The finishing step reads the pitch and pins of the template, so the
+    # derived ones join a copy of it.
+    finished = dict(template)
+    finished["pitch_tracks"] = {**template["pitch_tracks"], cell: pitch}
+    finished["pin_tracks"] = {**template["pin_tracks"], cell: tracks}
+    return source, finished
+
+
 def generate(cell, build=ROOT / "build", place=False):
     template = load_template()
+    tech = load_tech()
     entry = generator_of(template, cell)
-    if entry["path"] != "lclayout":
-        raise GenerateError(f"{cell}: slice.toml names the fallback generator, which is not built yet")
-    source = run_lclayout(cell, template, build, place)
-    if place:
-        return
+    check_gate_lengths(template, cell, read_subcircuit(cell, template, build), tech)
+    if entry["path"] == "fallback":
+        if place:
+            raise GenerateError(f"{cell}: slice.toml names the fallback generator, which has no placement")
+        source, template = run_fallback(cell, template, tech, build)
+    else:
+        source = run_lclayout(cell, template, build, place)
+        if place:
+            return
     target = build / "gds" / f"{cell}.gds"
     finish(cell, source, target, build / "finish" / cell, template=template)
     print(f"generate: wrote {target}")
@@ -228,7 +249,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         generate(args.cell, place=args.place)
-    except (GenerateError, FinishError, NetlistError, TemplateError) as error:
+    except (GenerateError, FallbackError, FinishError, NetlistError, SchematicError, TemplateError) as error:
         print(f"generate: {error}", file=sys.stderr)
         return 1
     return 0

@@ -49,6 +49,9 @@ def load_template(path=SLICE_TOML):
         tap = template["tap"].get(side)
         if not isinstance(tap, dict) or not {"x_um", "y_um"} <= tap.keys():
             raise TemplateError(f"{path}: tap.{side} needs x_um and y_um")
+    pitch = template["tap"].get("pitch_um")
+    if type(pitch) not in (int, float) or pitch <= 0:
+        raise TemplateError(f"{path}: tap.pitch_um must be a positive number")
     for cell, entry in template["generator"].items():
         generator_of(template, cell, path)
     for cell, settings in template["lclayout"].items():

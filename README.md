@@ -13,6 +13,8 @@ The slices built so far:
 
 chox_and4a_tile4 shows that slices work as a block: four chox_and4a abutted at their pitch, sharing their rails, with one enable EN on a met3 bus track that feeds the D pin of every slice (inputs A0 to C3 and EN, outputs X0 to X3 with Xi = Ai & Bi & Ci & EN). choxstack/layout/tile.py draws it from the finished slices, and its schematic and Verilog are written by hand.
 
+chox_busdrv4s is the first cell of release 0.4, a bus driver (X = A) for the EN bus of a row of tiles: four inverter stages tapered by the stage-ratio study, the NMOS of stages 1 and 3 drawn at L = 0.8 um so that the chain leaks less while A holds the bus low. Each stage is a slice of its own, and choxstack/layout/driver.py abuts them and joins each output to the next input on met3. The last output runs on the tile's bus track to the right edge, so the driver abuts a tile directly and drives its EN. Its Liberty, bench and specify block are not built yet, and signoff/pending says so.
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine:
@@ -65,12 +67,13 @@ The locked limits files (signoff/choxstack_3v3.limits.toml and signoff/choxstack
 
 ## Layout flow
 
-For each cell, `make CELL` runs these steps:
+For each slice, `make CELL` runs these steps:
 
 1. choxstack/layout/lcnetlist.py writes build/lclayout/CELL.sp from cells/CELL.cdl, with nmos and pmos models and wide devices split into fingers.
 2. lclayout places and routes it with tech/lclayout_sky130_g5v0.py, which reads tech/slice.toml. PYTHONHASHSEED and the router's iteration limit come from slice.toml, and lclayout runs under `setarch --addr-no-randomize` because it orders some shapes by object address. A cell whose slice.toml entry names a placement file (chox_and4b) is only routed from a copy of that committed file; `python -m choxstack.layout.generate CELL --place` places it again while drawing.
-3. choxstack/layout/finish.py pads the slice to its pitch, draws nwell, hvi and the two taps, passes the layout once through Magic with the kit's technology for nsdm, psdm, npc and hvntm, drops met2 pins with via1 on the pin tracks, labels the ports and writes build/gds/CELL.gds last.
-4. choxstack/layout/lef.py writes build/lef/CELL.lef from the finished GDS. `make views` copies it to lef/ for a commit, and signoff checks that the two are equal.
+3. A slice whose slice.toml entry names the fallback is drawn instead by choxstack/layout/fallback.py (KLayout Python) as a regular finger array of one inverter with shared diffusion, NMOS and PMOS gates in the same columns. slice.toml gives the reason for every such stage, and a test fails where it names lclayout for a stage whose CDL holds a gate length other than the technology file's, because lclayout draws every gate at 0.5 um.
+4. choxstack/layout/finish.py pads the slice to its pitch, draws nwell, hvi and the two taps, passes the layout once through Magic with the kit's technology for nsdm, psdm, npc and hvntm, drops met2 pins with via1 on the pin tracks, labels the ports and writes build/gds/CELL.gds last. A slice wider than 14 um gets a tap pair every 14 um, because Magic's latch-up rules want every diffusion within 15 um of a tap of its well.
+5. choxstack/layout/lef.py writes build/lef/CELL.lef from the finished GDS. `make views` copies it to lef/ for a commit, and signoff checks that the two are equal.
 
 ## Characterisation
 
@@ -82,26 +85,29 @@ For each cell, `make CELL` runs these steps:
 
 The sizing study (choxstack/study/sizing.py, build/study/sizing_CELL.txt) measures the mobility ratio r and the stack ratios k_2 and k_4 of the NMOS and k_2 of the PMOS at 3.3 V and 5 V. It sizes each cell on the load of its latest extraction: junction area and perimeter scale with the trial widths, fingers are split as the layout splits them, and the extracted wiring is kept. r k_4 (A) or r k_2 (B) gives the starting first-stage PMOS, equal stage efforts give the second stage (B's NOR2 PMOS at r / k_2 of the PMOS times its NMOS), and the first-stage PMOS is then set until the worst rise and the worst fall of the contending inputs agree at ss 3.0 V, where the delay limit binds (input A in chox_and4a, A and B in chox_and4b). B is sized to A's rows, so that the comparison is fair. C and D take A's committed widths (C with every PMOS as wide as its stage's NMOS), and the study prints them with their predicted and extracted delays. Every candidate is judged against the delay, input capacitance and D-input balance rows of both locked limits files, each tightened by 4 %, and the narrowest that meets all of them is printed with its predicted delay for every arc beside the extracted one. Each CDL is written by hand, and a test holds it within 0.02 um of the printed widths with the same finger counts. After a change to the cell, lay it out, extract it and run the study again until the widths hold.
 
+The stage-ratio study (choxstack/study/stage_ratio.py, build/study/stage_ratio.txt) sizes chox_busdrv4s by "Driving Large Capacitive Loads" in "Circuit Characterization and Performance Estimation". It fits the stage delay of schematic inverter chains with fan-outs of 1.5 to 6 as t_p + t_f f at ss 3.0 V (and prints tt 3.3 V and both 5 V corners), takes k = t_p / t_f, and solves the notes' a = e^((k + a) / a). The load is 16 times the tile's EN capacitance with every slice open, from the committed tt Liberty, and y is that load over the gate of a first stage of Wn = 0.42 um. N = ln y / ln a is rounded to an even count, and the taper is then y^(1/N). The NMOS of stages N-1 and N-3, off with the full supply across while A is low, are drawn at L = 0.8 um and widened by the measured ratio of on-currents. The P to N ratio is the one with the least worst-edge delay at ss 3.0 V, within 1 %, among those that meet the edge-balance and sleep rows of both limits files, each tightened by 4 %. The study simulates each candidate chain with the junctions and wiring of the driver's latest extraction, prints every stage's widths and fingers, the predicted and simulated delay at tt and ss of both supplies, the sleep current of each stage and the input capacitance, and a test holds cells/chox_busdrv4s.cdl to its widths within 0.02 um.
+
 The late-input study (choxstack/study/late_input.py, build/study/late_input_ss.txt) tells A from D, whose stack is reversed, at ss 3.0 V. Input D rises last with A, B and C high, and one ngspice process gives the delay to X and the fall of the NAND4 output for both extracted cells. Beside each fall stands a Penfield-Rubenstein estimate over the nodes that start charged, which are the NAND4 output in A and also every stack node in D ("Body Effect" and "Switch-Level RC Models" in "Circuit Characterization and Performance Estimation"). Each stack device's equivalent resistance is measured at the source-to-body voltage that the cell's operating point gives it, and node capacitance is counted as in the Penfield study. Wire resistance is left out, because the extracted netlists that both the estimate and the simulation use carry none.
 
 The hand model (choxstack/study/hand_model.py, build/study/hand_model.txt) predicts each slice's delay and late-input delay at ss, sleep current at ff, input capacitance at tt, area and energy per output transition from SKY130 values that it measures, in the terms of the reference notes. `make report` writes doc/comparison.md: every figure of the four slices beside the hand model, the two rankings, with figures within 1 % of each other a tie, the list of misses, the slices that the two rankings put on opposite sides of another slice (a miss never fails CI), sky130_fd_sc_hd__and4_1 at 1.8 V as thin-oxide context, the corner tables of `make corners` and two plots. CI runs both.
 
 benches/and4a.sp is the bench behind A's specification rows (delay, late-input delay, edge balance, sleep current and input capacitance), which signoff runs at each row's corners. benches/and4b.sp, and4c.sp and and4d.sp are the same deck for the rivals and measure their stretch rows.
 
-slice.toml names the generator of each slice, and every slice is drawn by lclayout. A generator of our own for a cell that lclayout cannot place or route is not built yet, because no cell needs it, and signoff/pending carries a row (choxstack:fallback) that says so. doc/layout_notes.md records each lclayout run.
+slice.toml names the generator of each slice. The AND4 slices and stage 2 of chox_busdrv4s are drawn by lclayout. Stages 1 and 3 of the driver hold L = 0.8 um devices, and lclayout's placers returned no placement of stage 4 at its first sizing, so the fallback generator draws those three, and slice.toml gives each reason. doc/layout_notes.md records each lclayout run and the fallback's stages.
 
 ## Make targets
 
 | target | builds |
 | --- | --- |
 | all (default) | library, abutment block and study |
-| chox_and4a to chox_and4d, chox_and4a_tile4 | build/gds/CELL.gds and build/lef/CELL.lef |
+| chox_and4a to chox_and4d, chox_and4a_tile4, chox_busdrv4s | build/gds/CELL.gds and build/lef/CELL.lef |
+| chox_busdrv4s_s1 to chox_busdrv4s_s4 | build/gds/STAGE.gds, one finished stage of the driver |
 | library | both configurations |
 | 3v3, 5v0 | every cell of one configuration, with its Liberty |
 | characterise | build/lib/*.lib from the extracted netlists |
 | bench-characterise | times the characterisation and counts its ngspice processes and transients |
 | specify | rewrites the generated specify block of each cell's Verilog |
-| study | build/study/, the sizing study, leakage table, stack factors and Penfield-Rubenstein estimate |
+| study | build/study/, the sizing study, leakage table, stack factors, Penfield-Rubenstein estimate and stage-ratio study |
 | check-leakage | the per-vector rerun of the leakage table |
 | datasheet | the generated tables of doc/datasheets/*.md |
 | corners | build/study/corners.txt, every slice's bench at sf and fs (0 C, 3.6 V) and ff (125 C, 3.6 V) |

@@ -103,6 +103,36 @@ signoff reads A0 to A3, B0 to B3, C0 to C3 and X0 to X3 as buses and drives thei
 
 Since 7237f8b the characteriser takes the A, B and C arcs of the four slices in one transient each. The slices are not quite apart: X of slices 0 to 2 couples 0.061 fF to the NAND4 output of the slice to its right, which falls as X rises once both switch. At 0.3 ns and 10 fF at tt 3.3 V, delay, transition and pin charge move by at most 0.25 % against an arc taken alone, and rise_power of slices 0 to 2 by 0.7 to 1.3 % (tests/test_characterise.py lists those nine arcs as misses). Against the Liberty of 05b28a4, whose arcs were each taken alone, the tile's delays moved by up to 2.4 % and its transitions by up to 1.2 % over the six corners, both at 2.0 ns and 1 fF where a switching neighbour weighs most (cell_rise of A3 at 5.0 V), and its rise_power by up to 1.6 % at 50 fF.
 
+## chox_busdrv4s
+
+The bus driver is four inverter stages, each drawn as a slice of its own at the common height and abutted to the next, as the tile abuts its slices. choxstack/layout/driver.py places the finished stages side by side and joins each output to the next input with a met3 strap through a via2 onto both met2 pins. The last output drops onto the bus track (y = 2.9 um, 0.33 um wide), and the bus runs to the right edge, so that a tile abutted on the right takes it as its EN. The top cell labels A on the first stage's met2 pin, X on the bus, and VPWR and VGND on the rails. The stage pins inside are obstructions in the LEF.
+
+The stages are subcircuits of cells/chox_busdrv4s.cdl. slice.toml names their order, the generator of each with its reason, and the strap heights. Every width, length and finger count is read from the CDL, and a fallback stage takes the pitch and pins that its fingers need, so a new sizing costs a rerun of `make chox_busdrv4s`. The figures below are those of `make test` on the change that added the driver, with the widths of the stage-ratio study on the driver's own extraction.
+
+| stage | NMOS | PMOS | drawn by | tracks |
+| --- | --- | --- | --- | --- |
+| 1 | 0.61 um at L = 0.8 um, 1 finger | 1.05 um, 1 finger | fallback, because of the L = 0.8 um sleep device | 5 |
+| 2 | 1.48 um, 2 fingers of 0.74 um | 3.69 um, 3 fingers of 1.23 um | lclayout, meta placer, routed in 2 of 4 iterations, LVS SUCCESS, 4.0 s | 8 |
+| 3 | 7.55 um at L = 0.8 um, 6 fingers of 1.26 and 1.255 um | 12.98 um, 8 fingers of 1.625 and 1.62 um | fallback, because of the L = 0.8 um sleep device | 19 |
+| 4 | 18.25 um, 15 fingers of 1.22 and 1.215 um | 45.62 um, 27 fingers of 1.69 and 1.685 um | fallback, because lclayout did not place it | 45 |
+
+The driver is 77 tracks (38.5 um) by 5.6 um. signoff measures chox_busdrv4s.area_um2 = 219.52 um2 with the hvi margins, against the goal of 250 um2.
+
+The fallback generator (choxstack/layout/fallback.py) draws an inverter as a regular finger array in lclayout's frame, and the finishing step takes it as it takes lclayout's GDS. Fingers are split as lcnetlist splits them for lclayout. NMOS and PMOS gates share columns, so each gate is one poly stripe across both rows, narrower in the PMOS row where that device is shorter. Neighbouring fingers share a contact column of 0.28 um (a licon and 0.055 um to each gate), which gives a gate pitch of L + 0.28 um against lclayout's 1.0 um. Sources run on li1 into the rails, and the drains of each row are joined by a met1 bar, the two bars meeting on the output track. Every gate is contacted on one li1 strap between the rows at y = 2.5 um (fallback.gate_strap_um), where both pins sit, the input on track 1 and the output on the last track.
+
+lclayout draws stage 2 from the same technology file as the slices. Its output pin lies left of its input (tracks 1 and 4), so the straps on either side of it overlap along x and take two heights: y = 2.2 um from stage 1 to 2 and from stage 3 to 4, and y = 1.5 um from stage 2 to 3, each at least 0.37 um from the bus. A via2 landing reaches down or up to the pin's stripe where a strap misses it.
+
+We tried lclayout on stage 4 at its first sizing (NMOS 18.9 um and PMOS 37.8 um, 15 and 23 fingers). Its meta placer ran for 30 minutes and its hierarchical and flat placers for 20 minutes each, one core each, and none returned a placement. From a hand placement (every finger in a column of its own, alternately flipped so that neighbours share diffusion), lclayout routed the stage in 1 iteration, its own LVS SUCCESS, in 42.7 s, 24.0 um wide against the fallback's 19.0 um. At the second sizing (PMOS 36.49 um in 22 fingers) the same hand placement routed in 1 iteration in 43.6 s, 23.0 um (46 tracks) against the fallback's 18.5 um (37 tracks). slice.toml therefore names the fallback for stage 4.
+
+The rule decks taught us four things while the driver was drawn:
+
+- Magic's poly.7 asks for 0.25 um of diffusion past each side of a gate along its whole width. Fingers of two widths, one grid step apart, first stepped the diffusion in the middle of the shared column, 0.14 um from the wider gate. The step now sits 0.25 um past the wider gate, in a column widened to 0.33 um (at most one per row).
+- signoff judges each cell alone, where its nwell ends at the side edge, so diff/tap.17 asks for 0.33 um of nwell beside the PMOS diffusion there. The finger array keeps 0.33 um from both side edges, which took stage 1 from 4 to 5 tracks.
+- The bus from the output on the last track to the right edge is 0.665 um long, 0.22 um2, under the 0.24 um2 of m3.6. It starts 0.73 um from the edge instead.
+- Magic's latch-up rules (LU.2, LU.3) want all diffusion within 15 um of a tap of its well. With the one tap pair at x = 1.0 um, Magic flagged LU.3 on the PMOS at the right end of stage 4 (x = 30.3 to 31.9 um in the driver). The finishing step now adds a pair every 14 um (tap.pitch_um), so stage 4 has taps at 1.0 and 15.0 um. Slices up to 15.35 um wide keep their one pair, and the four slices and the tile came out unchanged.
+
+In chox_pairs the driver follows a chox_and4a and drives a second copy of the tile, which a chox_and4a closes. The met3 bus runs from the driver into the tile, so the block keeps one net, X19, for the driver's X and the tile's EN, and its logic vectors drive A19 with the D inputs. The planted fault driver_finger_lost draws stage 4 with one NMOS finger fewer, and lvs reported XS4/XMN at W = 18.25 um in the schematic and 17.03 um in the layout.
+
 ## Finishing
 
 The finishing step takes the lclayout GDS through one Magic pass, so nsdm, psdm, npc and hvntm are drawn by the kit's own rules. It checks that Magic left diffusion, taps, poly, li1 and met1 unchanged before it takes the implant layers back. lclayout's own taps are switched off in the technology file. The substrate tap and the well tap are drawn under the rails at the places that slice.toml gives.
