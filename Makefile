@@ -21,7 +21,13 @@ LEAKAGE_SOURCES := choxstack/study/leakage.py choxstack/study/topology.py choxst
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: library abutment study
+# Layouts and extractions are made one at a time. The two characterisations,
+# the abutment block and the study then share the cores, because the study
+# keeps little more than one of them busy.
+EXTRACTED := $(foreach cell,$(CELLS) $(TILES) $(DRIVERS),build/extracted/$(cell).spice)
+
+all: $(EXTRACTED)
+	$(MAKE) --no-print-directory -j2 library abutment study
 
 # SET-UP
 $(VENV)/.installed: pyproject.toml
@@ -172,7 +178,12 @@ pending:
 	@echo "== signoff/pending =="
 	@cat signoff/pending
 
-test: pytest rules signoff report
+# pytest keeps about one core busy and each signoff run about two, so they run
+# side by side with the rule deck and the corner benches; the report follows.
+test: all
+	$(MAKE) --no-print-directory -j2 pytest rules signoff corners
+	$(MAKE) --no-print-directory report
+	$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build
