@@ -21,9 +21,9 @@ LEAKAGE_SOURCES := choxstack/study/leakage.py choxstack/study/topology.py choxst
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-# Layouts and extractions are made one at a time. The two characterisations,
-# the abutment block and the study then share the cores, because the study
-# keeps little more than one of them busy.
+# Layouts and extractions are made one at a time. The characterisations, one
+# after the other, then share the cores with the abutment block and the study,
+# which keeps little more than one of them busy.
 EXTRACTED := $(foreach cell,$(CELLS) $(TILES) $(DRIVERS),build/extracted/$(cell).spice)
 
 all: $(EXTRACTED)
@@ -70,7 +70,9 @@ build/extracted/chox_and4a_tile4.spice: cells/chox_and4a.cdl
 $(LIBS_3V3) &: $(foreach cell,$(CELLS) $(TILES),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_3V3) signoff/choxstack_3v3.limits.toml $(VENV)/.installed
 	$(PY) -m choxstack.characterise --config $(CONFIG_3V3) $(CELLS) $(TILES)
 
-$(LIBS_5V0) &: $(foreach cell,$(CELLS) $(TILES),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_5V0) signoff/choxstack_5v0.limits.toml $(VENV)/.installed
+# Each characterisation keeps both cores busy, so the 5 V one waits for the
+# 3.3 V one, and under make -j2 the study takes the other job slot.
+$(LIBS_5V0) &: $(foreach cell,$(CELLS) $(TILES),build/extracted/$(cell).spice cells/$(cell).v lef/$(cell).lef) choxstack/characterise.py choxstack/spice.py choxstack/layout/lef.py $(CONFIG_5V0) signoff/choxstack_5v0.limits.toml $(VENV)/.installed | $(LIBS_3V3)
 	$(PY) -m choxstack.characterise --config $(CONFIG_5V0) $(CELLS) $(TILES)
 
 characterise: $(LIBS_3V3) $(LIBS_5V0)
