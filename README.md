@@ -13,7 +13,7 @@ The slices built so far:
 
 chox_and4a_tile4 shows that slices work as a block: four chox_and4a abutted at their pitch, sharing their rails, with one enable EN on a met3 bus track that feeds the D pin of every slice (inputs A0 to C3 and EN, outputs X0 to X3 with Xi = Ai & Bi & Ci & EN). choxstack/layout/tile.py draws it from the finished slices, and its schematic and Verilog are written by hand.
 
-chox_busdrv4s is the first cell of release 0.4, a bus driver (X = A) for the EN bus of a row of tiles: four inverter stages tapered by the stage-ratio study, the NMOS of stages 1 and 3 drawn at L = 0.8 um so that the chain leaks less while A holds the bus low. Each stage is a slice of its own, and choxstack/layout/driver.py abuts them and joins each output to the next input on met3. The last output runs on the tile's bus track to the right edge, so the driver abuts a tile directly and drives its EN. Its Liberty, bench and specify block are not built yet, and signoff/pending says so.
+chox_busdrv4s is the first cell of release 0.4, a bus driver (X = A) for the EN bus of a row of tiles: four inverter stages tapered by the stage-ratio study, the NMOS of stages 1 and 3 drawn at L = 0.8 um so that the chain leaks less while A holds the bus low. Each stage is a slice of its own, and choxstack/layout/driver.py abuts them and joins each output to the next input on met3. The last output runs on the tile's bus track to the right edge, so the driver abuts a tile directly and drives its EN. Its Liberty, bench and specify block are not built yet. The driver as drawn is the first sizing pass, which misses the locked delay row at 3.3 V, the input capacitance and sleep current rows at 5 V and the area goal. signoff/pending gives each figure.
 
 ## Set-up
 
@@ -85,7 +85,7 @@ For each slice, `make CELL` runs these steps:
 
 The sizing study (choxstack/study/sizing.py, build/study/sizing_CELL.txt) measures the mobility ratio r and the stack ratios k_2 and k_4 of the NMOS and k_2 of the PMOS at 3.3 V and 5 V. It sizes each cell on the load of its latest extraction: junction area and perimeter scale with the trial widths, fingers are split as the layout splits them, and the extracted wiring is kept. r k_4 (A) or r k_2 (B) gives the starting first-stage PMOS, equal stage efforts give the second stage (B's NOR2 PMOS at r / k_2 of the PMOS times its NMOS), and the first-stage PMOS is then set until the worst rise and the worst fall of the contending inputs agree at ss 3.0 V, where the delay limit binds (input A in chox_and4a, A and B in chox_and4b). B is sized to A's rows, so that the comparison is fair. C and D take A's committed widths (C with every PMOS as wide as its stage's NMOS), and the study prints them with their predicted and extracted delays. Every candidate is judged against the delay, input capacitance and D-input balance rows of both locked limits files, each tightened by 4 %, and the narrowest that meets all of them is printed with its predicted delay for every arc beside the extracted one. Each CDL is written by hand, and a test holds it within 0.02 um of the printed widths with the same finger counts. After a change to the cell, lay it out, extract it and run the study again until the widths hold.
 
-The stage-ratio study (choxstack/study/stage_ratio.py, build/study/stage_ratio.txt) sizes chox_busdrv4s by "Driving Large Capacitive Loads" in "Circuit Characterization and Performance Estimation". It fits the stage delay of schematic inverter chains with fan-outs of 1.5 to 6 as t_p + t_f f at ss 3.0 V (and prints tt 3.3 V and both 5 V corners), takes k = t_p / t_f, and solves the notes' a = e^((k + a) / a). The load is 16 times the tile's EN capacitance with every slice open, from the committed tt Liberty, and y is that load over the gate of a first stage of Wn = 0.42 um. N = ln y / ln a is rounded to an even count, and the taper is then y^(1/N). The NMOS of stages N-1 and N-3, off with the full supply across while A is low, are drawn at L = 0.8 um and widened by the measured ratio of on-currents. The P to N ratio is the one with the least worst-edge delay at ss 3.0 V, within 1 %, among those that meet the edge-balance and sleep rows of both limits files, each tightened by 4 %. The study simulates each candidate chain with the junctions and wiring of the driver's latest extraction, prints every stage's widths and fingers, the predicted and simulated delay at tt and ss of both supplies, the sleep current of each stage and the input capacitance, and a test holds cells/chox_busdrv4s.cdl to its widths within 0.02 um.
+The stage-ratio study (choxstack/study/stage_ratio.py, build/study/stage_ratio.txt) sizes chox_busdrv4s by "Driving Large Capacitive Loads" in "Circuit Characterization and Performance Estimation". It fits the stage delay of schematic inverter chains with fan-outs of 1.5 to 6 as t_p + t_f f at ss 3.0 V (and prints tt 3.3 V and both 5 V corners), takes k = t_p / t_f, and solves the notes' a = e^((k + a) / a). The load is 16 times the tile's EN capacitance with every slice open, from the committed tt Liberty, and y is that load over the gate of a first stage of Wn = 0.42 um. N = ln y / ln a is rounded to an even count, and the taper is then y^(1/N). The NMOS of stages N-1 and N-3, off with the full supply across while A is low, are drawn at L = 0.8 um and widened by the measured ratio of on-currents. The P to N ratio is the one with the least worst-edge delay at ss 3.0 V, within 1 %, among those that meet the edge-balance and sleep rows of both limits files, each tightened by 4 %. The study simulates each candidate chain with the junctions and wiring of the driver's latest extraction, prints every stage's widths and fingers, the predicted and simulated delay at tt and ss of both supplies, the sleep current of each stage and the input capacitance, and a test holds cells/chox_busdrv4s.cdl to its widths within 0.02 um. Under the locked limits the study chooses r = 2 where the CDL holds r = 2.5, so that test and the checks of the study's sleep current against the extracted driver are listed misses until the driver is sized again.
 
 The late-input study (choxstack/study/late_input.py, build/study/late_input_ss.txt) tells A from D, whose stack is reversed, at ss 3.0 V. Input D rises last with A, B and C high, and one ngspice process gives the delay to X and the fall of the NAND4 output for both extracted cells. Beside each fall stands a Penfield-Rubenstein estimate over the nodes that start charged, which are the NAND4 output in A and also every stack node in D ("Body Effect" and "Switch-Level RC Models" in "Circuit Characterization and Performance Estimation"). Each stack device's equivalent resistance is measured at the source-to-body voltage that the cell's operating point gives it, and node capacitance is counted as in the Penfield study. Wire resistance is left out, because the extracted netlists that both the estimate and the simulation use carry none.
 

@@ -116,7 +116,7 @@ The stages are subcircuits of cells/chox_busdrv4s.cdl. slice.toml names their or
 | 3 | 7.55 um at L = 0.8 um, 6 fingers of 1.26 and 1.255 um | 12.98 um, 8 fingers of 1.625 and 1.62 um | fallback, because of the L = 0.8 um sleep device | 19 |
 | 4 | 18.25 um, 15 fingers of 1.22 and 1.215 um | 45.62 um, 27 fingers of 1.69 and 1.685 um | fallback, because lclayout did not place it | 45 |
 
-The driver is 77 tracks (38.5 um) by 5.6 um. signoff measures chox_busdrv4s.area_um2 = 219.52 um2 with the hvi margins, against the goal of 250 um2.
+The driver is 77 tracks (38.5 um) by 5.6 um. signoff measures chox_busdrv4s.area_um2 = 219.52 um2 with the hvi margins, against the goal of 180 um2, which the driver misses.
 
 The fallback generator (choxstack/layout/fallback.py) draws an inverter as a regular finger array in lclayout's frame, and the finishing step takes it as it takes lclayout's GDS. Fingers are split as lcnetlist splits them for lclayout. NMOS and PMOS gates share columns, so each gate is one poly stripe across both rows, narrower in the PMOS row where that device is shorter. Neighbouring fingers share a contact column of 0.28 um (a licon and 0.055 um to each gate), which gives a gate pitch of L + 0.28 um against lclayout's 1.0 um. Sources run on li1 into the rails, and the drains of each row are joined by a met1 bar, the two bars meeting on the output track. Every gate is contacted on one li1 strap between the rows at y = 2.5 um (fallback.gate_strap_um), where both pins sit, the input on track 1 and the output on the last track.
 
